@@ -1,0 +1,51 @@
+# pontune work targets
+CONFIG  := signoff/pontune.toml
+BUILD   := build
+RTL     := rtl/pontune_cal.sv
+PYTHON  ?= python3
+BENCHES := cal range thd noise stab startup
+
+.PHONY: all setup rtl logic-bench cal sim tables test model layout datasheet signoff clean
+
+all: rtl
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+rtl: $(BUILD)/rtl/pontune_cal_cosim.vvp
+
+$(BUILD)/rtl/pontune_cal_cosim.vvp: $(RTL) rtl/pontune_cal_cosim.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+$(BUILD)/rtl/logic_tb.vvp: $(RTL) benches/logic_tb.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
+# prints failures and unknown_outputs for the sign-off rows
+logic-bench: $(BUILD)/rtl/logic_tb.vvp
+	vvp -n $<
+
+# calibration at typical, then the code and corner it found
+cal: setup rtl
+	signoff sim $(CONFIG) cal --corner tt | tee $(BUILD)/cal.log
+	@grep -h -E '^(code|corner_khz|cycles) = ' $(BUILD)/signoff/pontune.sim.cal/spec/cal/tt/command.log
+
+sim: setup rtl
+	signoff sim $(CONFIG) $(BENCHES) logic --corner tt
+
+signoff: setup rtl
+	signoff run $(CONFIG)
+
+tables:
+	$(PYTHON) tools/tables.py $(BUILD)/signoff/pontune/report.json README.md
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+model layout datasheet:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf $(BUILD)

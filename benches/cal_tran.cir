@@ -1,0 +1,49 @@
+pontune calibration from power-up
+* supply ramp over 20 us, RST_N released 10 us after VDD reaches its value
+vsup VDD 0 pwl(0 0 20u {vdd})
+vss VSS 0 0
+vrst RST_N 0 pwl(0 0 30u 0 30.002u {vdd})
+vclk CLK 0 pulse(0 {vdd} 0.25u 2n 2n 0.498u 1u)
+vrecal RECAL 0 0
+vtm TM 0 0
+vci5 CODE_IN5 0 0
+vci4 CODE_IN4 0 0
+vci3 CODE_IN3 0 0
+vci2 CODE_IN2 0 0
+vci1 CODE_IN1 0 0
+vci0 CODE_IN0 0 0
+
+* PTAT reference current with its source impedance
+bref 0 IREF I = 10e-6*(temper+273.15)/300.15
+rref IREF 0 10meg
+cref IREF 0 1p
+
+* input at the IP's own common mode, 1 kOhm a side
+evcm CMREF 0 VCM 0 1
+rinp CMREF INP 1k
+rinn CMREF INN 1k
+
+xdut INP INN OUTP OUTN VCM IREF CLK RST_N RECAL TM CODE_IN5 CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 BUSY VDD VSS pontune
+
+* ADC sampling load
+cloadp OUTP 0 2p
+cloadn OUTN 0 2p
+
+.tran 10n {tstop} 0 20n
+.meas tran t_release when v(RST_N)={0.5*vdd} rise=1
+.meas tran t_busy when v(BUSY)={0.5*vdd} fall=1 from=31u
+.meas tran idd_avg avg i(vsup) from={tstop-4u} to={tstop}
+.meas tran c5 find v(CODE5) at={tstop-0.1u}
+.meas tran c4 find v(CODE4) at={tstop-0.1u}
+.meas tran c3 find v(CODE3) at={tstop-0.1u}
+.meas tran c2 find v(CODE2) at={tstop-0.1u}
+.meas tran c1 find v(CODE1) at={tstop-0.1u}
+.meas tran c0 find v(CODE0) at={tstop-0.1u}
+
+.control
+set num_threads=1
+save v(BUSY) v(RST_N) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) i(vsup) v(xdut.xcore.mop) v(xdut.xcore.mon) v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.strobe) v(xdut.decision)
+run
+wrdata cal_tran.txt v(BUSY) v(xdut.xcore.mop)-v(xdut.xcore.mon) v(xdut.xcore.vbp)-v(xdut.xcore.vbn) v(xdut.strobe) v(xdut.decision)
+quit
+.endc

@@ -1,0 +1,41 @@
+pontune corner with the code forced on the core's code lines
+vsup VDD 0 {vdd}
+vss VSS 0 0
+
+bref 0 IREF I = 10e-6*(temper+273.15)/300.15
+rref IREF 0 10meg
+cref IREF 0 1p
+
+* 1 V differential test signal at the IP's own common mode, 1 kOhm a side
+evcm CMREF 0 VCM 0 1
+vinp SRCP CMREF dc 0 ac 0.5
+vinn SRCN CMREF dc 0 ac 0.5 180
+rinp SRCP INP 1k
+rinn SRCN INN 1k
+
+* filter code from the logic's output lines, calibration asleep
+vfc5 FC5 0 {vdd*fc5}
+vfc4 FC4 0 {vdd*fc4}
+vfc3 FC3 0 {vdd*fc3}
+vfc2 FC2 0 {vdd*fc2}
+vfc1 FC1 0 {vdd*fc1}
+vfc0 FC0 0 {vdd*fc0}
+vmc MC 0 0
+vbusy BUSY 0 0
+vrst RST 0 {vdd}
+vint INT 0 0
+vstrobe STROBE 0 0
+
+xdut INP INN OUTP OUTN VCM IREF FC5 FC4 FC3 FC2 FC1 FC0 MC MC MC MC MC MC BUSY RST INT STROBE DECISION VDD VSS pontune_core
+cloadp OUTP 0 2p
+cloadn OUTN 0 2p
+
+.ac dec 100 10k 3meg
+
+.control
+set num_threads=1
+run
+let gain = mag(v(OUTP)-v(OUTN))
+wrdata corner_ac.txt gain
+quit
+.endc

@@ -1,0 +1,116 @@
+"""Runs the project's ngspice decks for the command benches, with the sign-off header and netlist."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["integrator", "biquad", "master", "pontune_core", "pontune"]
+LOGIC = ROOT / "build" / "rtl" / "pontune_cal_cosim.vvp"
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s.*)?$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
+                   r"Unable to open|^Undefined parameter|Cannot open|already run and can not be reused", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd", "temp", "corner")}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def compose(body, levels=LEVELS, params=None):
+    """A whole deck: header, leaf cells, the levels above them, then the bench body with its parameters."""
+    settings = environment()
+    folder = Path(settings["dir"])
+    lines = [f"* {Path(body).stem} at {settings['corner']}",
+             f'.include "{settings["header"]}"',
+             f'.include "{settings["netlist"]}"']
+    for level in levels:
+        text = (ROOT / "cells" / f"{level}.spice").read_text()
+        if "$ROOT/build/rtl/pontune_cal_cosim.vvp" in text:
+            # ngspice lowers the case of sim_args paths, so the logic is linked into the run folder.
+            link = folder / "logic.vvp"
+            if not LOGIC.is_file():
+                raise BenchError(f"{LOGIC} is missing: run make rtl first")
+            link.unlink(missing_ok=True)
+            link.symlink_to(LOGIC)
+            text = text.replace("$ROOT/build/rtl/pontune_cal_cosim.vvp", "./logic.vvp")
+        lines.append(text)
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    body_text = (ROOT / "benches" / body).read_text().split("\n", 1)[1]
+    lines.append(body_text)
+    return "\n".join(lines) + "\n.end\n"
+
+
+def run(name, text, minutes=20):
+    """Run one deck in the run folder and return {name: value} of its printed figures."""
+    folder = Path(environment()["dir"])
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck} ran out of its {minutes} minutes") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if done.returncode != 0 or (found := ERROR.search(output)):
+        reason = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed on {deck}: {reason}; see {log}")
+    values = {}
+    for line in output.splitlines():
+        if match := VALUE.match(line):
+            values[match[1].lower()] = float(match[2])
+    return values
+
+
+def need(values, name):
+    value = values.get(name.lower())
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"the deck printed no value for {name}")
+    return value
+
+
+def bits(code, prefix="fc"):
+    """The parameters that put a 6-bit code on the bench's code sources, one 0 or 1 for each bit."""
+    if not 0 <= code <= 63:
+        raise BenchError(f"code {code} is outside 0 to 63")
+    return {f"{prefix}{k}": code >> k & 1 for k in range(6)}
+
+
+def corner_khz(code, name, temperature=None):
+    """-3 dB corner of the filter with the code put on the core's code lines, from an ac sweep."""
+    from model import measure
+
+    text = compose("corner_ac.cir", levels=LEVELS[:-1], params=bits(code))
+    text = text.replace("wrdata corner_ac.txt", f"wrdata {name}.txt")
+    if temperature is not None:
+        text = text.replace("set num_threads=1\n", f"set num_threads=1\noption temp={temperature:g}\n", 1)
+    run(name, text)
+    frequency, gain = measure.read_columns(Path(environment()["dir"]) / f"{name}.txt", 2)
+    return measure.corner_hz(frequency, gain) / 1e3
+
+
+def nearest_code(target_khz=200.0):
+    """The code whose corner lies nearest the target, by bisection on the rising code map (7 sweeps)."""
+    low, high = 0, 63
+    corners = {}
+    while high - low > 1:
+        middle = (low + high) // 2
+        corners[middle] = corner_khz(middle, f"search_{middle}")
+        if corners[middle] < target_khz:
+            low = middle
+        else:
+            high = middle
+    for end in (low, high):
+        if end not in corners:
+            corners[end] = corner_khz(end, f"search_{end}")
+    code = min((low, high), key=lambda one: abs(corners[one] - target_khz))
+    return code, corners[code]

@@ -1,0 +1,42 @@
+pontune output noise at the code nearest 200 kHz
+vsup VDD 0 {vdd}
+vss VSS 0 0
+
+bref 0 IREF I = 10e-6*(temper+273.15)/300.15
+rref IREF 0 10meg
+cref IREF 0 1p
+
+* input held at the IP's own common mode through 1 kOhm a side
+evcm CMREF 0 VCM 0 1
+vinp SRCP CMREF dc 0 ac 1
+rinp SRCP INP 1k
+rinn CMREF INN 1k
+
+* filter code from the logic's output lines, calibration asleep
+vfc5 FC5 0 {vdd*fc5}
+vfc4 FC4 0 {vdd*fc4}
+vfc3 FC3 0 {vdd*fc3}
+vfc2 FC2 0 {vdd*fc2}
+vfc1 FC1 0 {vdd*fc1}
+vfc0 FC0 0 {vdd*fc0}
+vmc MC 0 0
+vbusy BUSY 0 0
+vrst RST 0 {vdd}
+vint INT 0 0
+vstrobe STROBE 0 0
+
+xdut INP INN OUTP OUTN VCM IREF FC5 FC4 FC3 FC2 FC1 FC0 MC MC MC MC MC MC BUSY RST INT STROBE DECISION VDD VSS pontune_core
+cloadp OUTP 0 2p
+cloadn OUTN 0 2p
+
+.noise v(OUTP,OUTN) vinp dec 20 1k 1meg 1
+
+.control
+set num_threads=1
+run
+setplot noise2
+let vn_uvrms = 1e6*onoise_total
+print vn_uvrms
+print all > noise_shares.txt
+quit
+.endc

@@ -1,0 +1,51 @@
+"""Distortion bench: trim search by ac, then a 20 kHz tone set to 400 mVpp differential at the output."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import deck  # noqa: E402
+from model import measure  # noqa: E402
+
+TONE = 20e3
+OUTPUT_PEAK = 0.2
+PERIODS = 2
+TRIES = 3
+
+
+def main():
+    folder = Path(deck.environment()["dir"])
+    code, corner = deck.nearest_code()
+    frequency, gain = measure.read_columns(folder / f"search_{code}.txt", 2)
+    source_peak = OUTPUT_PEAK / float(np.interp(math.log10(TONE), np.log10(frequency), gain))
+    for attempt in range(TRIES):
+        text = deck.compose("thd_tran.cir", levels=deck.LEVELS[:-1], params=deck.bits(code) | {"amp": f"{source_peak:.6g}"})
+        deck.run(f"thd_tran{attempt}", text.replace("thd_tran.txt", f"thd_tran{attempt}.txt"))
+        time, value = measure.read_columns(folder / f"thd_tran{attempt}.txt", 2)
+        amplitudes = measure.harmonics(time, value, TONE, PERIODS)
+        # The source sees the quads' r*G load, so the drive is set from the output itself.
+        if abs(amplitudes[0] / OUTPUT_PEAK - 1) < 0.005:
+            break
+        source_peak *= OUTPUT_PEAK / amplitudes[0]
+    if amplitudes[0] < 0.99 * OUTPUT_PEAK:
+        raise deck.BenchError(f"the output fundamental stayed at {2 * amplitudes[0] * 1e3:.1f} mVpp, more than 1% below 400")
+    print(f"code = {code}")
+    print(f"corner_khz = {corner:.3f}")
+    print(f"output_mvpp = {2e3 * amplitudes[0]:.2f}")
+    print(f"source_mvpp = {2e3 * source_peak:.2f}")
+    print(f"thd_db = {measure.thd_db(amplitudes):.2f}")
+    for order in (2, 3, 5):
+        print(f"hd{order}_db = {20 * math.log10(max(amplitudes[order - 1], 1e-30) / amplitudes[0]):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (deck.BenchError, measure.MeasureError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

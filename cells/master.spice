@@ -1,0 +1,51 @@
+* Master integrator: a replica of integrator 2 with auto-zero and reset switches
+.subckt master VAP VAN VCM VC1 VC2 OUTP OUTN IBOP IBCM RST RSTB INT INTB VDD VSS
+* input switches, Va while INT and VCM otherwise
+xsip VAP INT QP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 60 um: about 10 Ohm, so the r*G current of the quad drops under 0.1% of Va
+xsin VAN INT QN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches xsip
+xszp VCM INTB QP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds the quad input at VCM
+xszn VCM INTB QN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xszp
+
+* replica quad of integrator 2
+xquad QP QN XP XN VC1 VC2 VSS quad w=20.3
+
+* offset storage, 10 pF a side in series with the op-amp inputs
+xazp XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazp2 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazn XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazn2 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xop AP AN OUTP OUTN CMC IBOP VDD VSS opamp
+xcmfb OUTP OUTN VCM CMC IBCM VDD VSS cmfb
+
+* integrating capacitors, 20 pF a side as in the filter
+xcp1 XP BN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcp2 XP BN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcp3 XP BN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcp4 XP BN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn1 XN BP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn2 XN BP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn3 XN BP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn4 XN BP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Reset: the op-amp closes on itself and stores its offset, both plates of each integrating
+* capacitor sit at VCM, so the output starts from a true zero when the capacitors are put back.
+xsap AP RST OUTN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um: 0.15 kOhm, so its pole with the 10 pF offset capacitor sits far above the 12 MHz auto-zero crossover
+xsan AN RST OUTP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xsap
+xsxp XP RST VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets 30 pF within a few ns
+xsxn XN RST VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xsxp
+xsbp BP RST VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the bottom plate
+xsbn BN RST VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xsbp
+xsop BP RSTB OUTP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 um: 0.3 kOhm in the integrating loop, far below the quad
+xson BN RSTB OUTN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xsop
+
+* wire loads
+cw1 QP VSS 40f
+cw2 QN VSS 40f
+cw3 XP VSS 60f
+cw4 XN VSS 60f
+cw5 AP VSS 30f
+cw6 AN VSS 30f
+cw7 OUTP VSS 80f
+cw8 OUTN VSS 80f
+cw9 CMC VSS 20f
+.ends master

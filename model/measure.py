@@ -1,0 +1,174 @@
+"""Measurements that the benches take from ngspice output: corner, harmonic-sum THD, phase margin."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The data cannot give the figure: missing, garbled, or never reaching what is measured."""
+
+
+def _clean(*arrays, least=2):
+    found = [np.asarray(array, dtype=float) for array in arrays]
+    lengths = {len(array) for array in found}
+    if len(lengths) != 1:
+        raise MeasureError(f"columns of unequal length {sorted(lengths)}")
+    if lengths.pop() < least:
+        raise MeasureError(f"fewer than {least} points")
+    for array in found:
+        if not np.all(np.isfinite(array)):
+            raise MeasureError("a value is not a finite number")
+    return found
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file (x, y pairs for each vector); complex vectors take three columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != count:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {count}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path} holds no rows")
+    return [np.array(column) for column in zip(*rows)]
+
+
+# corner
+
+def corner_hz(frequency, magnitude, drop_db=3.0103):
+    """First frequency where |H| falls drop_db below its value at the lowest frequency (log interpolation)."""
+    frequency, magnitude = _clean(frequency, magnitude, least=3)
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    if np.any(magnitude <= 0):
+        raise MeasureError("magnitudes must be positive")
+    level = 20 * np.log10(magnitude)
+    target = level[0] - drop_db
+    below = np.nonzero(level < target)[0]
+    if len(below) == 0:
+        raise MeasureError("the response never falls 3 dB below its low-frequency value")
+    index = below[0]
+    if index == 0:
+        raise MeasureError("the response starts below its own reference")
+    x0, x1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
+    y0, y1 = level[index - 1], level[index]
+    return 10 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0))
+
+
+# harmonic distortion
+
+def harmonics(time, value, fundamental_hz, periods, count=10):
+    """Amplitudes of harmonics 1..count over the last whole periods of a transient, resampled evenly."""
+    time, value = _clean(time, value, least=16)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    if fundamental_hz <= 0 or periods < 1:
+        raise MeasureError("need a positive fundamental and at least one period")
+    span = periods / fundamental_hz
+    start = time[-1] - span
+    if start < time[0] - 1e-15:
+        raise MeasureError(f"the run is shorter than {periods} periods")
+    points = 64 * count * periods
+    grid = start + np.arange(points) * span / points
+    samples = np.interp(grid, time, value)
+    spectrum = np.fft.rfft(samples) * 2 / points
+    return np.array([abs(spectrum[k * periods]) for k in range(1, count + 1)])
+
+
+def thd_db(amplitudes, first=2, last=10):
+    """Harmonic-sum THD: rms of harmonics first..last over the fundamental, in dB."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if len(amplitudes) < last or not np.all(np.isfinite(amplitudes)):
+        raise MeasureError(f"need harmonics 1 to {last}")
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    total = math.sqrt(float(np.sum(amplitudes[first - 1:last] ** 2)))
+    if total == 0:
+        return -400.0
+    return 20 * math.log10(total / amplitudes[0])
+
+
+# stability
+
+def phase_margin_deg(frequency, gain):
+    """Phase margin of a loop gain T(jw): 180 degrees plus the phase of T where |T| first falls through 1.
+
+    The loop gain is taken in the sign convention where negative feedback has a phase near 0 at low
+    frequency, as a loop-breaking bench gives it (T = -return ratio).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if len(frequency) != len(gain) or len(frequency) < 3:
+        raise MeasureError("need at least 3 points of equal length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise MeasureError("a value is not a finite number")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    crossing = np.nonzero(magnitude <= 1)[0]
+    if len(crossing) == 0:
+        raise MeasureError("the loop gain never falls to 1")
+    index = crossing[0]
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    x0, x1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
+    y0, y1 = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
+    share = (0 - y0) / (y1 - y0)
+    at_crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    # The low-frequency phase of negative feedback is 0 here, so the margin is 180 + phase.
+    return 180.0 + at_crossing - 360.0 * round(phase[0] / 360.0)
+
+
+def worst(values):
+    """The smallest of several margins."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("no margins, or one is not a finite number")
+    return min(values)
+
+
+# start-up
+
+def settle_time(time, value, start, band=0.01):
+    """Time after start at which the value last leaves a band of +-band around its final value."""
+    time, value = _clean(time, value, least=3)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    final = value[-1]
+    if final == 0:
+        raise MeasureError("the final value is zero, so no relative band exists")
+    outside = np.nonzero(np.abs(value - final) > band * abs(final))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if time[-1] - time[last] < 0.1 * (time[-1] - start):
+        raise MeasureError("the value is still moving near the end of the run")
+    return max(0.0, float(time[last + 1]) - start)
+
+
+def main(argv):
+    """python3 -m model.measure corner FILE [NAME]: prints NAME = corner in kHz from a wrdata file of |H|."""
+    if len(argv) >= 2 and argv[0] == "corner":
+        frequency, magnitude = read_columns(argv[1], 2)
+        name = argv[2] if len(argv) > 2 else "corner_khz"
+        print(f"{name} = {corner_hz(frequency, magnitude) / 1e3:.4f}")
+        return 0
+    print("usage: python3 -m model.measure corner FILE [NAME]", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,184 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import MeasureError
+
+
+def butterworth(frequency, corner, gain=1.0):
+    s = 1j * frequency / corner
+    return np.abs(gain / (s * s + math.sqrt(2) * s + 1))
+
+
+# corner
+
+@pytest.mark.parametrize("corner", [200e3, 100e3, 400e3, 7.3e3])
+def test_corner_of_butterworth(corner):
+    frequency = np.logspace(3, 7, 401)
+    assert measure.corner_hz(frequency, butterworth(frequency, corner, 0.93)) == pytest.approx(corner, rel=2e-3)
+
+
+def test_corner_of_first_order():
+    frequency = np.logspace(1, 5, 201)
+    magnitude = np.abs(1 / (1 + 1j * frequency / 1e3))
+    assert measure.corner_hz(frequency, magnitude) == pytest.approx(1e3, rel=2e-3)
+
+
+def test_corner_refuses_bad_input():
+    frequency = np.logspace(3, 7, 101)
+    good = butterworth(frequency, 200e3)
+    with pytest.raises(MeasureError):
+        measure.corner_hz(frequency[::-1], good[::-1])
+    with pytest.raises(MeasureError):
+        measure.corner_hz(frequency, np.where(frequency > 1e5, np.nan, good))
+    with pytest.raises(MeasureError):
+        measure.corner_hz(frequency[:50], good)
+    with pytest.raises(MeasureError):
+        measure.corner_hz(frequency, np.ones_like(frequency))
+    with pytest.raises(MeasureError):
+        measure.corner_hz([], [])
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e3 1.0\n2e3 0.5\n")
+    frequency, magnitude = measure.read_columns(path, 2)
+    assert list(frequency) == [1e3, 2e3] and list(magnitude) == [1.0, 0.5]
+    path.write_text("1e3 1.0\n2e3 oops\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(path, 2)
+    path.write_text("1e3 1.0 3\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(path, 2)
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        measure.read_columns(path, 2)
+    with pytest.raises(MeasureError):
+        measure.read_columns(tmp_path / "absent.txt", 2)
+
+
+def test_main_prints_corner(tmp_path, capsys):
+    frequency = np.logspace(3, 7, 401)
+    path = tmp_path / "ac.txt"
+    path.write_text("\n".join(f"{f:.9e} {m:.9e}" for f, m in zip(frequency, butterworth(frequency, 200e3))))
+    assert measure.main(["corner", str(path)]) == 0
+    name, value = capsys.readouterr().out.split("=")
+    assert name.strip() == "corner_khz" and float(value) == pytest.approx(200.0, rel=2e-3)
+
+
+# harmonic distortion
+
+def tone(amplitudes, fundamental=20e3, periods=4, uneven=False):
+    time = np.linspace(0, periods / fundamental, 4001)
+    if uneven:
+        time = time[0] + (time - time[0]) ** 1.3 / (time[-1] - time[0]) ** 0.3
+    value = sum(a * np.sin(2 * np.pi * (k + 1) * fundamental * time + 0.3 * k) for k, a in enumerate(amplitudes))
+    return time, value + 0.2
+
+
+def test_harmonics_recovers_amplitudes():
+    time, value = tone([0.2, 0.0, 0.002, 0.0, 0.0005])
+    found = measure.harmonics(time, value, 20e3, 4)
+    assert found[0] == pytest.approx(0.2, rel=1e-3)
+    assert found[2] == pytest.approx(0.002, rel=1e-2)
+    assert found[4] == pytest.approx(0.0005, rel=2e-2)
+    assert found[1] < 1e-6
+
+
+@pytest.mark.parametrize("uneven", [False, True])
+def test_thd_third_harmonic(uneven):
+    time, value = tone([1.0, 0.0, 0.01], uneven=uneven)
+    assert measure.thd_db(measure.harmonics(time, value, 20e3, 4)) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_thd_sums_harmonics_two_to_ten_only():
+    amplitudes = [1.0, 1e-3] + [0.0] * 7 + [1e-3]
+    assert measure.thd_db(amplitudes + [0.5]) == pytest.approx(20 * math.log10(math.sqrt(2) * 1e-3), abs=0.01)
+    assert measure.thd_db([1.0, 0.02] + [0.0] * 8) == pytest.approx(-33.98, abs=0.01)
+
+
+def test_thd_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        measure.thd_db([1.0, 0.1, 0.1])
+    with pytest.raises(MeasureError):
+        measure.thd_db([0.0] + [0.1] * 9)
+    time, value = tone([1.0])
+    with pytest.raises(MeasureError):
+        measure.harmonics(time, value, 20e3, 8)
+    with pytest.raises(MeasureError):
+        measure.harmonics(time, np.where(time > 1e-4, np.nan, value), 20e3, 2)
+
+
+# stability
+
+def two_pole_loop(frequency, crossover, second_pole):
+    s = 1j * frequency
+    gain = crossover * abs(1 + 1j * crossover / second_pole)
+    return gain / (s * (1 + s / second_pole))
+
+
+@pytest.mark.parametrize("ratio, margin", [(1.0, 45.0), (math.tan(math.radians(30)), 60.0), (math.tan(math.radians(70)), 20.0)])
+def test_phase_margin_of_two_pole_loop(ratio, margin):
+    frequency = np.logspace(3, 9, 601)
+    crossover = 2 * np.pi * 10e6
+    loop = two_pole_loop(2 * np.pi * frequency, crossover, crossover / ratio)
+    assert measure.phase_margin_deg(frequency, loop) == pytest.approx(margin, abs=0.3)
+
+
+def test_phase_margin_with_dc_gain_and_three_poles():
+    frequency = np.logspace(1, 9, 801)
+    s = 2j * np.pi * frequency
+    loop = 1e4 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 30e6)) * (1 + s / (2 * np.pi * 300e6)))
+    magnitude = np.abs(loop)
+    crossing = frequency[np.argmin(abs(magnitude - 1))]
+    expected = 180 - sum(math.degrees(math.atan(crossing / pole)) for pole in (1e3, 30e6, 300e6))
+    assert measure.phase_margin_deg(frequency, loop) == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_refuses_bad_input():
+    frequency = np.logspace(3, 9, 101)
+    with pytest.raises(MeasureError):
+        measure.phase_margin_deg(frequency, np.full(101, 0.5 + 0j))
+    with pytest.raises(MeasureError):
+        measure.phase_margin_deg(frequency, np.full(101, 10 + 0j))
+    with pytest.raises(MeasureError):
+        measure.phase_margin_deg(frequency[:10], np.full(101, 10 + 0j))
+
+
+@pytest.mark.parametrize("values", [[61.0, 47.5], [47.5, 61.0]])
+def test_worst_margin_in_both_orders(values):
+    assert measure.worst(values) == 47.5
+
+
+def test_worst_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        measure.worst([])
+    with pytest.raises(MeasureError):
+        measure.worst([50.0, float("nan")])
+
+
+# start-up
+
+@pytest.mark.parametrize("tau", [1e-6, 2e-6])
+def test_settle_time_of_exponential(tau):
+    time = np.linspace(0, 60e-6, 6001)
+    value = 0.3 * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / tau))
+    assert measure.settle_time(time, value, 20e-6) == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_settle_time_of_falling_value_and_late_start():
+    time = np.linspace(0, 60e-6, 6001)
+    value = 1.0 + 0.5 * np.exp(-np.clip(time - 25e-6, 0, None) / 1e-6)
+    assert measure.settle_time(time, value, 20e-6) == pytest.approx(5e-6 + 1e-6 * math.log(50), rel=0.01)
+
+
+def test_settle_time_refuses_bad_input():
+    time = np.linspace(0, 60e-6, 601)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.zeros_like(time), 20e-6)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.exp(time / 1e-5), 20e-6)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time[::-1], np.ones_like(time), 20e-6)
