@@ -12,7 +12,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import deck  # noqa: E402
-from model import measure  # noqa: E402
 
 PERIOD = 1e-6
 STOP = 70e-6
@@ -43,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (deck.BenchError, measure.MeasureError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.bench(main)

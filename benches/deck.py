@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,6 +70,17 @@ def run(name, text, minutes=20):
         if match := VALUE.match(line):
             values[match[1].lower()] = float(match[2])
     return values
+
+
+def bench(main):
+    """Run a bench's main and exit with its code; a bench or measure error becomes one line and exit 1."""
+    from model import measure
+
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def need(values, name):

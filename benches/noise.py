@@ -7,7 +7,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import deck  # noqa: E402
-from model import measure  # noqa: E402
 
 
 GROUPS = [
@@ -51,8 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (deck.BenchError, measure.MeasureError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.bench(main)

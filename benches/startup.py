@@ -24,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (deck.BenchError, measure.MeasureError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.bench(main)
