@@ -26,34 +26,35 @@ First review
        taps; master input switches of 60 um (about 10 Ohm).
      - benches/blocks/ladder_tb.sp, tt: with the master quad attached Va moves -0.49% and Vb/Va
        +0.14%, Thevenin 36 Ohm a side (-0.53% and -0.42% of Va at slow_cold and fast_hot). Cal
-       bench, tt: code 36, 201.4 kHz, ``trim_typical`` met. The ``trim`` row at the other corners
-       is in the whole sign-off run (see the README table).
+       bench: code 36, 201.4 kHz at tt, so ``trim_typical`` is met; 206.2 kHz at slow_cold and
+       191.6 kHz at fast_hot, so ``trim`` is still open.
    * - R2
      - An op-amp offset at the master's virtual ground enters as (1 + 1.5 k r) Vos/Vb.
      - high
      - Auto-zero: in reset the op-amp closes on itself and stores its offset on 10 pF in series
        with its inputs, both plates of each integrating capacitor at VCM.
      - benches/blocks/master_offset.py, tt: 5 mV in series with INP moves Vo of a trial by
-       -0.11% (limit 0.3%). ``trim_mismatch`` is in the whole sign-off run.
+       -0.11% (limit 0.3%). ``trim_mismatch``: 7 of 15 samples outside 194 to 206 kHz, still open.
    * - R3
      - Quad mismatch moves the corner as 1.93 sigma(VT)/dV, with four independent quads.
      - high
      - Each quad device is two 300 um2 halves in series (600 um2).
-     - ``trim_mismatch`` (5 fixed-seed samples a corner) in the whole sign-off run. The model's
+     - ``trim_mismatch`` (5 fixed-seed samples a corner): 190.2 to 214.5 kHz, open. The model's
        200-instance trim-yield run is not run yet, because the model is not built.
    * - R4
      - With a constant IREF the code map is off-centre and misses the range rows.
      - high
      - PTAT IREF; W/L of 0.69 for the typical trim near code 36.
-     - Range bench, tt: 99.0 kHz at code 0 and 340.4 kHz at code 63, forced through TM; the cal
-       bench trims to code 36 at tt. The crossing runs (ss, 125 C, R low, C high; ff, -40 C,
+     - Range bench, forced through TM: code 0 gives 87.8 to 105.2 kHz and code 63 297.5 to
+       362.6 kHz over the three corners; the cal bench trims to code 36 at tt, 34 at slow_cold
+       and 40 at fast_hot. The crossing runs (ss, 125 C, R low, C high; ff, -40 C,
        R high, C low) are not run yet.
    * - R5
      - The input quad leaves triode at the top of the input common mode at ss, -40 C, 1.62 V.
      - medium
      - Vov of the VC2 device held at 0.27 V or more; the bias makes it from a flat node.
-     - THD bench, tt: -59.8 dB at 400 mVpp. A slow_cold run with the input common mode at
-       VCM + 50 mV is not run yet.
+     - THD bench at 400 mVpp: -59.8 dB at tt and fast_hot, -55.9 dB at slow_cold. A slow_cold
+       run with the input common mode at VCM + 50 mV is not run yet.
    * - R6
      - Standard-VT stacks do not fit at 1.62 V and -40 C.
      - high
@@ -73,8 +74,9 @@ First review
      - The noise budget left out the quads' own channel noise (r times a resistor's).
      - high
      - Budget with r; op-amp noise target of 10 nV/rtHz.
-     - Noise bench, tt at 125 C: 193 uVrms, which misses the 150 uVrms limit. Shares of the
-       output noise power: op-amps 77.6%, quads 22.4%. The poly resistors of the bias and the
+     - Noise bench at 125 C: 193 uVrms at tt, 182 at slow_cold and 206 at fast_hot, which
+       misses the 150 uVrms limit. Shares of the output noise power at tt: op-amps 77.6%,
+       quads 22.4%. The poly resistors of the bias and the
        string do show thermal noise in the per-device list, but their share at the output is
        below 0.001%. The op-amp measures about 19.5 nV/rtHz white with a flicker corner near
        50 to 100 kHz (benches/blocks/opamp_ac.sp), twice its target.
@@ -82,16 +84,19 @@ First review
      - The op-amp current ignored its real loads.
      - high
      - 16 pF and 3.2 kOhm a side in the op-amp's design loads; class-AB output at 64 uA a side.
-     - Stab bench, tt, every loop with its own quads and capacitors: filter op-amp 1
-       78.4 deg, op-amp 2 64.7 deg, master integrating 62.5 deg, master in auto-zero 46.5 deg
-       (30.4 deg before its switches were widened); common mode 61 deg or more. The
-       differential row misses on the master's auto-zero loop. Cal bench, tt: 540 uA.
+     - Stab bench, every loop with its own quads and capacitors, over the three corners:
+       filter op-amp 1 76.7 deg or more, op-amp 2 61.9, master integrating 59.0, master in
+       auto-zero 44.6 to 46.5 deg (30.4 deg at tt before its switches were widened); common mode
+       59.8 deg or more. The differential row misses on the master's auto-zero loop. Cal bench,
+       tt: 540 uA.
    * - R10
      - Calibration can start before the bias has settled.
      - medium
      - RST_N low for 10 us after VDD is good; three wake cycles before the first trial.
-     - Startup bench, tt: every bias and common mode within 1% 1.6 us after the 20 us ramp.
-       The cal bench ramps the supply over 20 us and releases RST_N 10 us later.
+     - Startup bench: every bias and common mode within 1% of its final value 1.3 us after the
+       20 us ramp at tt, 2.8 us at slow_cold and 0.66 us at fast_hot (11.8 us at fast_hot before
+       the asleep master op-amp held its outputs low). The cal bench ramps the supply over 20 us
+       and releases RST_N 10 us later.
 
 Second review
 -------------

@@ -2,11 +2,11 @@
 
 // Calibration sequencer of pontune. A request (the release of RST_N, or a rising edge of RECAL
 // while idle) wakes the master integrator, the comparator and the reference ladder for three
-// cycles, then runs six successive-approximation trials from the MSB, each of four cycles:
-// two of reset and auto-zero while selector M settles to the trial code, one that integrates Va for exactly one period,
-// hold while the comparator decides on the falling edge. The found code is loaded into the filter
-// at the last decision and the calibration blocks go back to sleep. TM = 1 forces the filter code
-// from CODE_IN; CODE always reads back the filter code.
+// cycles, then runs six successive-approximation trials from the MSB. Each trial takes four
+// cycles: two of reset and auto-zero while selector M settles, one that integrates Va for exactly
+// one period, and a hold in which the comparator decides on the falling edge. The found code is
+// loaded into the filter at the last decision, the calibration blocks go back to sleep, and
+// TM = 1 forces the filter code from CODE_IN.
 module pontune_cal (
     input  logic       clk,
     input  logic       rst_n,

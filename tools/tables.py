@@ -56,8 +56,9 @@ def main(argv):
     stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
     head = (f"From the whole `signoff run signoff/pontune.toml` that ended {stamp} UTC on commit {commit}, "
-            f"verdict SIGNOFF {verdict}. Every figure comes from the schematic netlists, since no block is "
-            "drawn yet. A row marked pending is open, with its reason and best figure in signoff/pending.")
+            f"verdict SIGNOFF {verdict}. Every analog figure comes from the schematic netlists, since no block is "
+            "drawn yet, and the logic rows from the RTL in Icarus. A row marked pending is open, with its "
+            "reason and best figure in signoff/pending.")
     text = readme.read_text()
     if START not in text or END not in text:
         sys.exit(f"{readme} has no results markers")

@@ -26,8 +26,60 @@ SystemVerilog, and the code it finds sets the control voltage VC1 of every quad 
 ## Results
 
 <!-- results table: written by tools/tables.py from the last whole signoff run -->
-No whole sign-off run has been recorded yet.
+From the whole `signoff run signoff/pontune.toml` that ended 2026-12-24 22:47 UTC on commit 116b9a5, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists, since no block is drawn yet, and the logic rows from the RTL in Icarus. A row marked pending is open, with its reason and best figure in signoff/pending.
+
+| row | limit | worst | unit | where | least | greatest | status |
+|---|---|---|---|---|---|---|---|
+| trim_typical | at least 194, at most 206 | 201.38 | kHz | tt | 201.38 | 201.38 | met on the schematic |
+| trim | at least 194, at most 206 | 191.61 | kHz | fast_hot | 191.61 | 206.23 | missed on the schematic (pending) |
+| trim_mismatch | at least 194, at most 206 | 214.54 | kHz | slow_cold sample 5 | 190.19 | 214.54 | missed on the schematic (pending) |
+| cal_cycles | at most 32 | 30 | cycles | tt | 30 | 30 | met on the schematic |
+| untrimmed | no limit | 186.16 | kHz | tt | 164.11 | 198.26 | measured on the schematic (stretch) |
+| drift_hot | no limit | -13.397 | % | tt | -23.934 | 0 | measured on the schematic (stretch) |
+| range_low | at most 190 | 105.2 | kHz | slow_cold | 87.76 | 105.2 | met on the schematic |
+| range_high | at least 210 | 297.51 | kHz | fast_hot | 297.51 | 362.56 | met on the schematic |
+| thd | at most -54 | -55.92 | dB | slow_cold | -59.84 | -55.92 | met on the schematic |
+| thd_stretch | at most -62 | -59.84 | dB | tt | -59.84 | -59.84 | missed on the schematic (stretch) |
+| noise | at most 150 | 205.84 | uVrms | fast_hot temp=125 | 181.92 | 205.84 | missed on the schematic (pending) |
+| noise_stretch | at most 100 | 205.84 | uVrms | fast_hot temp=125 | 181.92 | 205.84 | missed on the schematic (stretch) |
+| pm_differential | at least 55 | 44.58 | deg | fast_hot | 44.58 | 46.52 | missed on the schematic (pending) |
+| pm_common | at least 50 | 59.84 | deg | slow_cold | 59.84 | 61.39 | met on the schematic |
+| startup | at most 10 | 2.807 | us | slow_cold | 0.655 | 2.807 | met on the schematic |
+| idd | at most 700 | 540.2 | uA | tt | 540.2 | 540.2 | met on the schematic |
+| model_agreement | at most 2 |  | % |  |  |  | not measured (pending) |
+| logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| logic_reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| flow_violations | at most 0 |  |  |  |  |  | not measured (pending) |
+| flow_setup_slack | at least 0 |  | ns |  |  |  | not measured (pending) |
+| flow_hold_slack | at least 0 |  | ns |  |  |  | not measured (pending) |
+| string_headroom_hot | at least 0 | 61.209 | mV | slow_cold temp=125 | 61.209 | 61.209 | met on the schematic |
+| thd_drive | at least 396, at most 404 | 400.88 | mVpp | slow_cold | 399.97 | 400.88 | met on the schematic |
 <!-- end of results table -->
+
+## Calibration
+
+Calibration runs after the release of RST_N and on each rising edge of RECAL seen while idle.
+The logic wakes the master, the comparator and the 2 mA ladder, then finds the 6-bit code from
+the MSB down. In each trial the master integrates Va through its quad for exactly one clock
+period, and the StrongARM compares the result with Vb on the falling edge of the hold cycle. The
+bit is cleared when Vo > Vb, since G/C is then too high. The ratio Vb/Va (1.2162) includes a
+correction found at typical for the master's own error against the filter.
+
+| phase | cycles |
+|---|---|
+| RST_N or RECAL synchroniser | 2 |
+| wake of master, comparator, ladder | 3 |
+| six trials of four cycles (reset, reset, integrate, hold) | 24 |
+| load filter code, sleep | 1 |
+| total (limit 32) | 30 |
+
+Trials take four cycles because selector M needs about 2.5 µs to settle a full-scale step into
+the master's 10 pF of quad gate. With TM = 1 the filter code follows CODE_IN, and CODE always
+reads back the code in use.
+
+ngspice's d_cosim keeps no logic state into a second analysis. The cal and range benches
+therefore run the whole circuit with the logic in a transient, read the code back from the CODE
+pins, and then sweep the filter in a second deck with that code on the core's code lines.
 
 ## Getting started
 
