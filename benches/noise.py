@@ -14,28 +14,32 @@ GROUPS = [
     ("opamps", r"\.xop\."),
     ("cmfb", r"\.xcmfb\."),
     ("poly_resistors", r"^r\..*\.r(body|head)$"),
-    ("source_resistors", r"^r\.rin[pn]$"),
+    ("source_resistors", r"^rin[pn]$"),
 ]
+
+
+def whole_device(name):
+    """ngspice lists each device and then its parts: a MOS's ends on its model instance, a resistor's on _thermal."""
+    if name.startswith("m."):
+        return name.split(".")[-1].startswith("msky130")
+    return not name.endswith(("_1overf", "_thermal"))
 
 
 def shares(path):
     """Share of the output noise power of each group of devices, from ngspice's per-device rms figures."""
     power = {name: 0.0 for name, _ in GROUPS} | {"other": 0.0}
+    total = None
     for line in Path(path).read_text().splitlines():
-        found = re.match(r"onoise_total[._](\S+)\s*=\s*(\S+)", line)
-        if not found:
-            continue
-        device, value = found[1], float(found[2])
-        # only whole devices: MOS entries end on the model instance, resistor entries on rbody or rhead
-        if not (device.startswith("m.") and device.split(".")[-1].startswith("msky130") or
-                device.startswith("r.") and not device.endswith(("_1overf", "_thermal"))):
-            continue
-        group = next((name for name, pattern in GROUPS if re.search(pattern, device)), "other")
-        power[group] += value * value
-    total = sum(power.values())
-    if total <= 0:
-        raise deck.BenchError(f"{path} lists no device noise")
-    return {name: 100 * value / total for name, value in power.items()}
+        if found := re.match(r"onoise_total\s*=\s*(\S+)", line):
+            total = float(found[1])
+        elif (found := re.match(r"onoise_total[._](\S+)\s*=\s*(\S+)", line)) and whole_device(found[1]):
+            group = next((name for name, pattern in GROUPS if re.search(pattern, found[1])), "other")
+            power[group] += float(found[2]) ** 2
+    summed = sum(power.values())
+    # The devices must add up to the total, so that none is left out by its name.
+    if not total or abs(summed / total**2 - 1) > 0.01:
+        raise deck.BenchError(f"{path}: the devices' noise ({summed:.4g} V2) does not add up to the total ({total})")
+    return {name: 100 * value / summed for name, value in power.items()}
 
 
 def main():
