@@ -26,7 +26,7 @@ SystemVerilog, and the code it finds sets the control voltage VC1 of every quad 
 ## Results
 
 <!-- results table: written by tools/tables.py from the last whole signoff run -->
-From the whole `signoff run signoff/pontune.toml` that ended 2026-12-24 22:47 UTC on commit 116b9a5, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists, since no block is drawn yet, and the logic rows from the RTL in Icarus. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 00:04 UTC on commit 51ed854, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists, since no block is drawn yet, and the logic rows from the RTL in Icarus. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
