@@ -1,5 +1,6 @@
 * Differential-difference common-mode detector
 .subckt cmfb OUTP OUTN VCM CMC IB VDD VSS
+* No wire loads here: the cell that places this one estimates them, and integrator 1 is extracted.
 * CMC falls when (OUTP+OUTN)/2 rises above VCM.
 
 * bias
@@ -18,11 +19,4 @@ xmb2 ref VCM tailb VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.
 * loads; the CMC diode is wide so its Vgs stays below the pair sources at ff hot
 xmdc CMC CMC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA
 xmdr ref ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ keeps the pairs symmetric
-
-* wire loads
-cw1 OUTP VSS 20f
-cw2 OUTN VSS 20f
-cw3 CMC VSS 20f
-cw4 VCM VSS 20f
-cw5 IB VSS 20f
 .ends cmfb

@@ -1,5 +1,7 @@
 * Master integrator: a replica of integrator 2 with auto-zero and reset switches
-.subckt master VAP VAN VCM VC1 VC2 OUTP OUTN IBOP IBCM RST RSTB INT INTB VDD VSS
+.subckt master VAP VAN VCM VC1 VC2 DRVP DRVN OUTP OUTN IBOP IBCM RST RSTB INT INTB VDD VSS
+* DRVP, DRVN are the op-amp outputs and OUTP, OUTN everything they drive. The level above joins
+* them, and the stability bench breaks the loop between them.
 * input switches, Va while INT and VCM otherwise
 xsip VAP INT QP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 60 um: about 10 Ohm, so the r*G current of the quad drops under 0.1% of Va
 xsin VAN INT QN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches xsip
@@ -14,7 +16,7 @@ xazp XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xazp2 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xazn XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xazn2 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xop AP AN OUTP OUTN CMC IBOP VDD VSS opamp
+xop AP AN DRVP DRVN CMC IBOP VDD VSS opamp
 xcmfb OUTP OUTN VCM CMC IBCM VDD VSS cmfb
 
 * integrating capacitors, 20 pF a side as in the filter
@@ -38,14 +40,20 @@ xsbn BN RST VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xsop BP RSTB OUTP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 um: 0.3 kOhm in the integrating loop, far below the quad
 xson BN RSTB OUTN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xsop
 
-* wire loads
-cw1 QP VSS 40f
-cw2 QN VSS 40f
-cw3 XP VSS 60f
-cw4 XN VSS 60f
-cw5 AP VSS 30f
-cw6 AN VSS 30f
-cw7 OUTP VSS 80f
-cw8 OUTN VSS 80f
-cw9 CMC VSS 20f
+* wire loads, the quad's, op-amp's and CMFB's pins included
+cw1 QP VSS 70f
+cw2 QN VSS 70f
+cw3 XP VSS 90f
+cw4 XN VSS 90f
+cw5 AP VSS 60f
+cw6 AN VSS 60f
+cw7 OUTP VSS 100f
+cw8 OUTN VSS 100f
+cw9 CMC VSS 40f
+cw10 DRVP VSS 40f
+cw11 DRVN VSS 40f
+cw12 VC1 VSS 40f
+cw13 VC2 VSS 40f
+cw14 IBOP VSS 20f
+cw15 IBCM VSS 20f
 .ends master

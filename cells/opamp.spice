@@ -1,5 +1,6 @@
 * Two-stage Miller op-amp with floating class-AB output
 .subckt opamp INP INN OUTP OUTN CMC IB VDD VSS
+* No wire loads here: the cell that places this one estimates them, and integrator 1 is extracted.
 * CMC up raises the output common mode: it adds sink current at both folding nodes.
 * Signal and bias devices are lvt. Names ending in p or n belong to the OUTP or OUTN half.
 
@@ -78,18 +79,4 @@ xmcpn pgn wake VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 * otherwise charges them up over microseconds and the master couples that drift into VCM.
 xmcop OUTP sleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 3 kOhm, against some uA of leakage
 xmcon OUTN sleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xmcop
-
-* wire loads
-cw1 INP VSS 30f
-cw2 INN VSS 30f
-cw3 OUTP VSS 40f
-cw4 OUTN VSS 40f
-cw5 foldp VSS 20f
-cw6 foldn VSS 20f
-cw7 pgp VSS 20f
-cw8 pgn VSS 20f
-cw9 ngp VSS 20f
-cw10 ngn VSS 20f
-cw11 CMC VSS 20f
-cw12 IB VSS 20f
 .ends opamp

@@ -33,7 +33,7 @@ xdstrobe STROBE CK CKB VDD VSS drv
 
 * master, reference ladder and comparator
 xladder WAKE WAKEB VAP VAN VBP VBN VDD VSS ladder
-xmaster VAP VAN VCM VC1M VB MOP MON IBM1 IBM2 RSTP RSTB INTP INTB VDD VSS master
+xmaster VAP VAN VCM VC1M VB MOP MON MOP MON IBM1 IBM2 RSTP RSTB INTP INTB VDD VSS master
 xcomp MOP MON VBP VBN CK DECISION VDD VSS strongarm
 
 * wire loads

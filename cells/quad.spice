@@ -1,5 +1,6 @@
 * Czarnul cross-coupled MOSFET-C resistor
 .subckt quad INP INN OUTP OUTN VC1 VC2 VSS w=20.3
+* No wire loads here: the cell that places this one estimates them, and integrator 1 is extracted.
 * Each device is a series pair of L = 14.7 um halves, 2 x 300 um2 for sigma(VT) = 0.22 mV
 * and W/L = 0.69 for G = 25 uS at dV = 135 mV; the damping quad passes w = 28.7 for 1.414 G.
 xm1a INP VC1 n1 VSS sky130_fd_pr__nfet_01v8_lvt w={w} l=14.7 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
@@ -10,12 +11,4 @@ xm3a INP VC2 n3 VSS sky130_fd_pr__nfet_01v8_lvt w={w} l=14.7 ad={0.29*w} as={0.2
 xm3b n3 VC2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w={w} l=14.7 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 xm4a INN VC2 n4 VSS sky130_fd_pr__nfet_01v8_lvt w={w} l=14.7 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 xm4b n4 VC2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w={w} l=14.7 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-
-* wire loads
-cw1 INP VSS 30f
-cw2 INN VSS 30f
-cw3 OUTP VSS 30f
-cw4 OUTN VSS 30f
-cw5 VC1 VSS 40f
-cw6 VC2 VSS 40f
 .ends quad

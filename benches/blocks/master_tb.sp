@@ -24,7 +24,7 @@ brstb RSTB 0 V = v(VDD)*(time >= 10.002u)
 bint INT 0 V = v(VDD)*(time >= 10.002u)*(time < 11u)
 bintb INTB 0 V = v(VDD)*((time < 10u) + (time >= 11.002u))
 
-xm VAP VAN VCM VC1 VC2 OUTP OUTN IBOP IBCM RST RSTB INT INTB VDD 0 master
+xm VAP VAN VCM VC1 VC2 OUTP OUTN OUTP OUTN IBOP IBCM RST RSTB INT INTB VDD 0 master
 xcomp OUTP OUTN VAP VAN 0 DEC VDD 0 strongarm
 
 * replica quad with its outputs held at VCM, for G

@@ -1,0 +1,25 @@
+* Integrator 1 of the biquad with its three quads, the drawn core
+.subckt integrator1 INP INN FBP FBN DRVP DRVN OUTP OUTN VC1 VC2 VCM IBOP IBCM VDD VSS
+* DRVP, DRVN are the op-amp outputs and OUTP, OUTN everything they drive. The biquad joins them,
+* and the stability bench breaks the loop between them. FBP, FBN take the filter output with its
+* wires already crossed.
+
+* input, damping and feedback quads into the virtual ground; the damping quad is 1.414 G and
+* takes its own outputs crossed
+xgin INP INN VGP VGN VC1 VC2 VSS quad w=20.3
+xgq OUTN OUTP VGP VGN VC1 VC2 VSS quad w=28.7
+xgfb FBP FBN VGP VGN VC1 VC2 VSS quad w=20.3
+
+xop VGP VGN DRVP DRVN CMC IBOP VDD VSS opamp
+xcmfb OUTP OUTN VCM CMC IBCM VDD VSS cmfb
+
+* 20 pF a side, four 5 pF units (2 fF/um2, 50 x 50 um), bottom plate on the op-amp output
+xcp1 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcp2 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcp3 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcp4 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn1 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn2 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn3 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn4 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ends integrator1
