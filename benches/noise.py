@@ -10,8 +10,10 @@ from benches import deck  # noqa: E402
 
 
 GROUPS = [
-    ("quads", r"\.xbiquad\.xg\w*\."),
-    ("opamps", r"\.xop\."),
+    ("quads", r"\.xbiquad\.(xint1\.)?xg\w*\."),
+    ("opamp_integrator1", r"\.xint1\.xop\."),
+    ("opamp_integrator2", r"\.xint2\.xop\."),
+    ("opamp_master", r"\.xmaster\.xop\."),
     ("cmfb", r"\.xcmfb\."),
     ("poly_resistors", r"^r\..*\.r(body|head)$"),
     ("source_resistors", r"^rin[pn]$"),

@@ -23,7 +23,7 @@ brst RST 0 V = v(VDD)
 vint INT 0 0
 vstrobe STROBE 0 0
 
-xdut INP INN OUTP OUTN VCM IREF FC5 FC4 FC3 FC2 FC1 FC0 MC MC MC MC MC MC BUSY RST INT STROBE DECISION VDD VSS pontune_core
+xdut INP INN OUTP OUTN VCM IREF FC5 FC4 FC3 FC2 FC1 FC0 MC MC MC MC MC MC BUSY RST INT STROBE DECISION OUT1P OUT1N OUT1P OUT1N OUTP OUTN MOP MON MOP MON VDD VSS pontune_core
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 
@@ -31,8 +31,8 @@ cloadn OUTN 0 2p
 
 .control
 set num_threads=1
-save v(VCM) v(xdut.vb) v(xdut.stop) v(xdut.vc1f) v(OUTP) v(OUTN) v(xdut.xbiquad.out1p) v(xdut.xbiquad.out1n) i(vsup)
+save v(VCM) v(xdut.vb) v(xdut.stop) v(xdut.vc1f) v(OUTP) v(OUTN) v(OUT1P) v(OUT1N) i(vsup)
 run
-wrdata startup_tran.txt v(VCM) v(xdut.vb) v(xdut.vc1f)-v(xdut.vb) (v(OUTP)+v(OUTN))/2 (v(xdut.xbiquad.out1p)+v(xdut.xbiquad.out1n))/2 i(vsup)*(-1)
+wrdata startup_tran.txt v(VCM) v(xdut.vb) v(xdut.vc1f)-v(xdut.vb) (v(OUTP)+v(OUTN))/2 (v(OUT1P)+v(OUT1N))/2 i(vsup)*(-1)
 quit
 .endc

@@ -26,7 +26,7 @@ vrst RST 0 {vdd}
 vint INT 0 0
 vstrobe STROBE 0 0
 
-xdut INP INN OUTP OUTN VCM IREF FC5 FC4 FC3 FC2 FC1 FC0 MC MC MC MC MC MC BUSY RST INT STROBE DECISION VDD VSS pontune_core
+xdut INP INN OUTP OUTN VCM IREF FC5 FC4 FC3 FC2 FC1 FC0 MC MC MC MC MC MC BUSY RST INT STROBE DECISION OUT1P OUT1N OUT1P OUT1N OUTP OUTN MOP MON MOP MON VDD VSS pontune_core
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 

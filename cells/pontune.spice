@@ -1,6 +1,6 @@
 * pontune top level: analog core and the calibration logic through d_cosim
 .subckt pontune INP INN OUTP OUTN VCM IREF CLK RST_N RECAL TM CODE_IN5 CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 BUSY VDD VSS
-xcore INP INN OUTP OUTN VCM IREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 MC5 MC4 MC3 MC2 MC1 MC0 BUSY RST INT STROBE DECISION VDD VSS pontune_core
+xcore INP INN OUTP OUTN VCM IREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 MC5 MC4 MC3 MC2 MC1 MC0 BUSY RST INT STROBE DECISION OUT1P OUT1N OUT1P OUT1N OUTP OUTN MOP MON MOP MON VDD VSS pontune_core
 
 * The logic is simulated by Icarus through d_cosim; the bridges stand for its cell library's
 * input thresholds and output drivers, with set delays and edges.
