@@ -10,7 +10,7 @@ rref IREF 0 10meg
 cref IREF 0 1p
 
 * bias outputs into diode loads as in the core
-xbias IREF VCM VB STOP IBF1 IBF2 IBF3 IBF4 IBM1 IBM2 VDD 0 VDD 0 bias
+xbias IREF VCM VB STOP IBF1 IBF2 IBF3 IBF4 IBM1 IBM2 IBM3 IBM4 VDD 0 VDD 0 bias
 xstring VB STOP T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 0 string
 xl1 IBF1 IBF1 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xl2 IBF2 IBF2 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58

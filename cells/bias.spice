@@ -1,5 +1,5 @@
 * Bias currents, VCM and VB for pontune
-.subckt bias IREF VCM VB STOP IBF1 IBF2 IBF3 IBF4 IBM1 IBM2 WAKE WAKEB VDD VSS
+.subckt bias IREF VCM VB STOP IBF1 IBF2 IBF3 IBF4 IBM1 IBM2 IBM3 IBM4 WAKE WAKEB VDD VSS
 
 * IREF input and NMOS mirror
 xmn0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ strong inversion for matching
@@ -16,11 +16,15 @@ xmpf3 IBF3 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.5
 xmpf4 IBF4 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
 xmpm1 DM1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
 xmpm2 DM2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
+xmpm3 DM3 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA, tail of the ladder's common-mode pair A
+xmpm4 DM4 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA, pair B
 
 * master currents, gated by WAKE
 * standard-VT switches for low leakage asleep
 xmsw1 DM1 WAKEB IBM1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsw2 DM2 WAKEB IBM2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsw3 DM3 WAKEB IBM3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsw4 DM4 WAKEB IBM4 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference stack, 10 uA into X and 15 uA into T
 * T feeds the divider (about 10 uA), so the diode sees about 10 uA.

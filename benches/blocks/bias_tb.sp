@@ -14,7 +14,7 @@ biref 0 IREF i=10u*(temper+273.15)/300.15
 riref IREF 0 10meg
 ciref IREF 0 1p
 
-xbias IREF VCM VB STOP IBF1 IBF2 IBF3 IBF4 IBM1 IBM2 WAKE WAKEB VDD 0 bias
+xbias IREF VCM VB STOP IBF1 IBF2 IBF3 IBF4 IBM1 IBM2 IBM3 IBM4 WAKE WAKEB VDD 0 bias
 
 * op-amp bias loads
 vlf1 IBF1 lf1 0

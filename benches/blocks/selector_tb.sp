@@ -13,7 +13,7 @@ biref 0 IREF i=10u*(temper+273.15)/300.15
 riref IREF 0 10meg
 ciref IREF 0 1p
 
-xbias IREF VCM VB STOP IBF1 IBF2 IBF3 IBF4 IBM1 IBM2 VDD 0 VDD 0 bias
+xbias IREF VCM VB STOP IBF1 IBF2 IBF3 IBF4 IBM1 IBM2 IBM3 IBM4 VDD 0 VDD 0 bias
 vlf IBF1 0 0.7
 vlf2 IBF2 0 0.7
 vlf3 IBF3 0 0.7
