@@ -17,6 +17,9 @@ xmb1 CMC OUTN tailb VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20
 xmb2 ref VCM tailb VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * loads; the CMC diode is wide so its Vgs stays below the pair sources at ff hot
-xmdc CMC CMC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA
-xmdr ref ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ keeps the pairs symmetric
+* The 50 mV source resistor matches the op-amp's CMC sinks, which are degenerated for noise.
+xmdc CMC CMC sdc VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA
+xrdc sdc VSS VSS sky130_fd_pr__res_high_po w=0.5 l=14.5 $ 10 kOhm, twice the CMC sinks'
+xmdr ref ref sdr VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ keeps the pairs symmetric
+xrdr sdr VSS VSS sky130_fd_pr__res_high_po w=0.5 l=14.5 $ matches xrdc
 .ends cmfb
