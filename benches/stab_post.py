@@ -1,4 +1,7 @@
-"""Phase margins of the stab.sp loop gains, worst over the filter integrators and the master."""
+"""Phase margins of the stab.sp loop gains, worst over the loops named (default: every loop).
+
+usage: stab_post.py [LOOP ...], with LOOP among filter1 filter2 integrate reset
+"""
 
 import os
 import sys
@@ -40,14 +43,18 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise measure.MeasureError("SIGNOFF_DIR is not set")
+    chosen = sys.argv[1:] or list(LOOPS)
+    unknown = [loop for loop in chosen if loop not in LOOPS]
+    if unknown:
+        raise measure.MeasureError(f"unknown loop {unknown[0]}; loops are {', '.join(LOOPS)}")
     margins = {mode: {} for mode in MODES}
-    for loop in LOOPS:
+    for loop in chosen:
         for mode in MODES:
             margins[mode][loop] = margin(Path(folder) / f"stab_{mode}_{loop}.txt")
 
     print(f"pm_dm_deg = {measure.worst(margins['dm'].values()):.2f}")
     print(f"pm_cm_deg = {measure.worst(margins['cm'].values()):.2f}")
-    for loop in LOOPS:
+    for loop in chosen:
         for mode in MODES:
             print(f"pm_{mode}_{loop}_deg = {margins[mode][loop]:.2f}")
     return 0

@@ -13,13 +13,22 @@ xgfb FBP FBN VGP VGN VC1 VC2 VSS quad w=20.3
 xop VGP VGN DRVP DRVN CMC IBOP VDD VSS opamp
 xcmfb OUTP OUTN VCM CMC IBCM VDD VSS cmfb
 
-* 20 pF a side, four 5 pF units (2 fF/um2, 50 x 50 um), bottom plate on the op-amp output
-xcp1 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcp2 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcp3 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcp4 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcn1 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcn2 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcn3 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcn4 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 20 pF a side, four 5 pF units (2 fF/um2, 50 x 50 um), bottom plate toward the op-amp output
+xcp1 VGP ZN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcp2 VGP ZN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcp3 VGP ZN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcp4 VGP ZN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn1 VGN ZP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn2 VGN ZP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn3 VGN ZP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn4 VGN ZP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Lead resistors in series with the capacitors, Rz C = (1 + Cvg/C) / wt, with Cvg the 13.5 pF of the three quads and the op-amp
+* input
+* and wt the op-amp's mid-band unity-gain frequency (gm of the pair over the Miller capacitor,
+* 21 MHz at 27 C). They cancel the phase lag that the finite wt gives each integrator, which
+* would otherwise raise the filter's Q and its corner by about 1.5%, a shift the master does not
+* see because it compares Vo only after the lag has settled.
+xrzp ZN OUTN VSS sky130_fd_pr__res_high_po w=4 l=6.58 $ 637 Ohm
+xrzn ZP OUTP VSS sky130_fd_pr__res_high_po w=4 l=6.58 $ matches xrzp
 .ends integrator1

@@ -1,12 +1,15 @@
 * Master integrator: a replica of integrator 2 with auto-zero and reset switches
-.subckt master VAP VAN VCM VC1 VC2 DRVP DRVN OUTP OUTN IBOP IBCM RST RSTB INT INTB VDD VSS
+.subckt master VAP VAN VMID VCM VC1 VC2 DRVP DRVN OUTP OUTN IBOP IBCM RST RSTB INT INTB VDD VSS
 * DRVP, DRVN are the op-amp outputs and OUTP, OUTN everything they drive. The level above joins
 * them, and the stability bench breaks the loop between them.
-* input switches, Va while INT and VCM otherwise
+* Every reset and the idle quad input go to VMID, the ladder's low-impedance midpoint, and only
+* the CMFB takes VCM. The charge that the master dumps at wake and in each reset then never
+* reaches VCM, which the filter shares and which has 15 kOhm behind it.
+* input switches, Va while INT and VMID otherwise
 xsip VAP INT QP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 60 um: about 10 Ohm, so the r*G current of the quad drops under 0.1% of Va
 xsin VAN INT QN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches xsip
-xszp VCM INTB QP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds the quad input at VCM
-xszn VCM INTB QN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xszp
+xszp VMID INTB QP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds the quad input at VMID
+xszn VMID INTB QN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xszp
 
 * replica quad of integrator 2
 xquad QP QN XP XN VC1 VC2 VSS quad w=20.3
@@ -33,10 +36,10 @@ xcn4 XN BP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * capacitor sit at VCM, so the output starts from a true zero when the capacitors are put back.
 xsap AP RST OUTN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um: 0.15 kOhm, so its pole with the 10 pF offset capacitor sits far above the 12 MHz auto-zero crossover
 xsan AN RST OUTP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xsap
-xsxp XP RST VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets 30 pF within a few ns
-xsxn XN RST VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xsxp
-xsbp BP RST VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the bottom plate
-xsbn BN RST VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xsbp
+xsxp XP RST VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets 30 pF within a few ns
+xsxn XN RST VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xsxp
+xsbp BP RST VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the bottom plate
+xsbn BN RST VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xsbp
 xsop BP RSTB OUTP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 um: 0.3 kOhm in the integrating loop, far below the quad
 xson BN RSTB OUTN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xsop
 
@@ -56,4 +59,5 @@ cw12 VC1 VSS 40f
 cw13 VC2 VSS 40f
 cw14 IBOP VSS 20f
 cw15 IBCM VSS 20f
+cw16 VMID VSS 40f
 .ends master

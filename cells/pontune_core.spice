@@ -24,7 +24,7 @@ xdmc2 MC2 SM2 SMB2 VDD VSS drv
 xdmc3 MC3 SM3 SMB3 VDD VSS drv
 xdmc4 MC4 SM4 SMB4 VDD VSS drv
 xdmc5 MC5 SM5 SMB5 VDD VSS drv
-xselm T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 VC1M SM0 SMB0 SM1 SMB1 SM2 SMB2 SM3 SMB3 SM4 SMB4 SM5 SMB5 VDD selector
+xselm T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 VC1M SM0 SMB0 SM1 SMB1 SM2 SMB2 SM3 SMB3 SM4 SMB4 SM5 SMB5 STOP selector
 
 * calibration phases
 xdbusy BUSY WAKE WAKEB VDD VSS drv
@@ -33,8 +33,8 @@ xdint INT INTP INTB VDD VSS drv
 xdstrobe STROBE CK CKB VDD VSS drv
 
 * master, reference ladder and comparator
-xladder WAKEB VAP VAN VBP VBN VCM IBM3 IBM4 VDD VSS ladder
-xmaster VAP VAN VCM VC1M VB DRVMP DRVMN MOP MON IBM1 IBM2 RSTP RSTB INTP INTB VDD VSS master
+xladder WAKEB VAP VAN VBP VBN VMID VCM IBM3 IBM4 VDD VSS ladder
+xmaster VAP VAN VMID VCM VC1M VB DRVMP DRVMN MOP MON IBM1 IBM2 RSTP RSTB INTP INTB VDD VSS master
 xcomp MOP MON VBP VBN CK DECISION VDD VSS strongarm
 
 * wire loads

@@ -107,11 +107,12 @@ def core_changes(step, code, ladder):
         ohms = 0.01 if upto >= STEPS.index("ladder_stiff") else SOURCE_OHMS
         cm_a = ladder["cm_a"] if own else ladder["vcm"]
         cm_b = ladder["cm_b"] if own else ladder["vcm"]
-        swaps["xladder WAKEB VAP VAN VBP VBN VCM IBM3 IBM4 VDD VSS ladder"] = "\n".join([
+        swaps["xladder WAKEB VAP VAN VBP VBN VMID VCM IBM3 IBM4 VDD VSS ladder"] = "\n".join([
             f"vlap lap 0 {cm_a + ladder['va_idle'] / 2:.6f}", f"rlap lap VAP {ohms}",
             f"vlan lan 0 {cm_a - ladder['va_idle'] / 2:.6f}", f"rlan lan VAN {ohms}",
             f"vlbp lbp 0 {cm_b + ladder['vb_idle'] / 2:.6f}", f"rlbp lbp VBP {ohms}",
-            f"vlbn lbn 0 {cm_b - ladder['vb_idle'] / 2:.6f}", f"rlbn lbn VBN {ohms}"])
+            f"vlbn lbn 0 {cm_b - ladder['vb_idle'] / 2:.6f}", f"rlbn lbn VBN {ohms}",
+            f"vlm lm 0 {cm_a:.6f}", f"rlm lm VMID {ohms / 2}"])
     if upto >= STEPS.index("selector_settled"):
         line = next(text for text in TEXTS["pontune_core"].splitlines() if text.startswith("xselm "))
         swaps[line] = f"evc1m VC1M 0 T{code} 0 1"
@@ -199,6 +200,36 @@ def filter_corner(case, code, ideal):
     return measure.corner_hz(frequency, gain)
 
 
+def settled(case, code):
+    """Tap, VB and VCM from the core's operating point with the master asleep, nothing disturbing them."""
+    codes = "".join(f"vfc{k} FC{k} 0 {{vdd*{code >> k & 1}}}\nvmc{k} MC{k} 0 {{vdd*{code >> k & 1}}}\n" for k in range(6))
+    text = header(case) + "\n".join(TEXTS.values()) + f"""
+vsup VDD 0 {{vdd}}
+vss VSS 0 0
+bref 0 IREF I = 10e-6*(temper+273.15)/300.15
+rref IREF 0 10meg
+evcm CMREF 0 VCM 0 1
+rinp CMREF INP 1k
+rinn CMREF INN 1k
+{codes}vbusy BUSY 0 0
+vrst RST 0 {{vdd}}
+vint INT 0 0
+vstrobe STROBE 0 0
+xdut INP INN OUTP OUTN VCM IREF FC5 FC4 FC3 FC2 FC1 FC0 MC5 MC4 MC3 MC2 MC1 MC0 BUSY RST INT STROBE DECISION OUT1P OUT1N OUT1P OUT1N OUTP OUTN MOP MON MOP MON VDD VSS pontune_core
+.control
+set num_threads=1
+op
+let tap = v(xdut.t{code})
+let vc2 = v(xdut.vb)
+let vcm = v(VCM)
+print tap vc2 vcm
+quit
+.endc
+.end
+"""
+    return run(OUT / case / "settled", "op", text)
+
+
 def one_case(case):
     # the ideal search's code: the highest whose G/C stays under Vb/Va over T, from a first trial
     first = trial(case, "real", 36, 36)
@@ -220,8 +251,11 @@ def one_case(case):
         jobs = {step: pool.submit(trial, case, step, code, previous, ladder) for step in STEPS[1:]}
         results |= {step: job.result() for step, job in jobs.items()}
 
-    g = conductance(case, ladder["tap"], ladder["vc2"], ladder["vcm"], ladder["va_idle"])
-    g0 = conductance(case, ladder["tap"], ladder["vc2"], ladder["vcm"], 0.01)
+    # G at the operating point of the filter with the master asleep, where nothing disturbs it
+    still = settled(case, code)
+    tap = still["tap"]
+    g = conductance(case, tap, still["vc2"], still["vcm"], ladder["va_idle"])
+    g0 = conductance(case, tap, still["vc2"], still["vcm"], 0.01)
     ideal_vo = ladder["va_idle"] * g * PERIOD / capacitor
     f0 = g0 / (2 * math.pi * capacitor)
     errors = {step: 100 * (results[step]["vo_hold"] / ideal_vo - 1) for step in STEPS}
@@ -237,7 +271,9 @@ def one_case(case):
     lines = [f"case = {case}", f"code = {code}", f"vb_over_va = {ratio:.5f}", f"g_us = {g * 1e6:.4f}",
              f"c_pf = {capacitor * 1e12:.4f}", f"f0_khz = {f0 / 1e3:.3f}",
              f"ladder_cm_mv = {1e3 * ladder['cm_a']:.2f}", f"vcm_mv = {1e3 * ladder['vcm']:.2f}",
-             f"vc1_settle_mv = {1e3 * (ladder['vc1_start'] - results['selector_settled']['tap']):.3f}",
+             f"vcm_disturbed_mv = {1e3 * (ladder['vcm'] - still['vcm']):.3f}", f"vb_disturbed_mv = {1e3 * (ladder['vc2'] - still['vc2']):.3f}",
+             f"vc1_settle_mv = {1e3 * (ladder['vc1_start'] - tap):.3f}",
+             f"tap_disturbed_mv = {1e3 * (ladder['tap'] - tap):.3f}",
              f"vo_ideal_mv = {1e3 * ideal_vo:.3f}"]
     lines += [f"master_error_{step}_pct = {errors[step]:.3f}" for step in STEPS]
     lines += [f"share_{step}_pct = {value:.3f}" for step, value in shares.items()]
