@@ -33,7 +33,7 @@ xdint INT INTP INTB VDD VSS drv
 xdstrobe STROBE CK CKB VDD VSS drv
 
 * master, reference ladder and comparator
-xladder WAKEB VAP VAN VBP VBN VMID VCM IBM3 IBM4 VDD VSS ladder
+xladder WAKE WAKEB VAP VAN VBP VBN VMID VCM IBM3 IBM4 VDD VSS ladder
 xmaster VAP VAN VMID VCM VC1M VB DRVMP DRVMN MOP MON IBM1 IBM2 RSTP RSTB INTP INTB VDD VSS master
 xcomp MOP MON VBP VBN CK DECISION VDD VSS strongarm
 

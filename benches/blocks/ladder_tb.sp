@@ -8,18 +8,19 @@ Reference ladder testbench
 vsup VDD 0 {vdd}
 vvcm VCM 0 0.30
 venb ENB 0 0
+ven EN 0 {vdd}
 
 * unloaded ladder
 vm0 VDD vd0 0
 ia0 vd0 ia0 2u
 ib0 vd0 ib0 2u
-x0 ENB a0p a0n b0p b0n VCM ia0 ib0 vd0 0 ladder
+x0 EN ENB a0p a0n b0p b0n m0 VCM ia0 ib0 vd0 0 ladder
 
 * ladder loaded by the master quad on Va and the comparator on Vb
 vm1 VDD vd1 0
 ia1 vd1 ia1 2u
 ib1 vd1 ib1 2u
-x1 ENB a1p a1n b1p b1n VCM ia1 ib1 vd1 0 ladder
+x1 EN ENB a1p a1n b1p b1n m1 VCM ia1 ib1 vd1 0 ladder
 vqp a1p qip 0
 vqn a1n qin 0
 vc1 VC1 0 1.205
@@ -35,9 +36,10 @@ xc sip sin b1p b1n CK cout VDD 0 strongarm
 * ladder asleep, waking at 2 us
 vm2 VDD vd2 0
 venb2 ENB2 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+ven2 EN2 0 pwl(0 0 2u 0 2.001u {vdd})
 ia2 vd2 ia2 pwl(0 0 2u 0 2.001u 2u)
 ib2 vd2 ib2 pwl(0 0 2u 0 2.001u 2u)
-x2 ENB2 a2p a2n b2p b2n VCM ia2 ib2 vd2 0 ladder
+x2 EN2 ENB2 a2p a2n b2p b2n m2 VCM ia2 ib2 vd2 0 ladder
 
 .control
 set num_threads=1
@@ -63,6 +65,8 @@ tran 2n 9u
 meas tran i_sleep avg i(vm2) from=1u to=1.9u
 let cm2 = (v(a2p)+v(a2n))/2
 meas tran cm_2u5 find cm2 at=2.5u
+meas tran cm_max max cm2 from=2.05u to=9u
+meas tran cm_min min cm2 from=2u to=9u
 meas tran cm_3u find cm2 at=3u
 meas tran cm_4u find cm2 at=4u
 meas tran cm_5u find cm2 at=5u
@@ -73,6 +77,6 @@ meas tran vb_pre find v(b1p) at=2.499u
 meas tran vbp_max max v(b1p) from=2.5u to=2.6u
 meas tran vbp_min min v(b1p) from=2.5u to=2.6u
 let i_sleep_na = 1e9*i_sleep
-print i_sleep_na cm_2u5 cm_3u cm_4u cm_5u cm_6u cm_7u cm_9u vb_pre vbp_max vbp_min
+print i_sleep_na cm_max cm_min cm_2u5 cm_3u cm_4u cm_5u cm_6u cm_7u cm_9u vb_pre vbp_max vbp_min
 .endc
 .end

@@ -107,7 +107,7 @@ def core_changes(step, code, ladder):
         ohms = 0.01 if upto >= STEPS.index("ladder_stiff") else SOURCE_OHMS
         cm_a = ladder["cm_a"] if own else ladder["vcm"]
         cm_b = ladder["cm_b"] if own else ladder["vcm"]
-        swaps["xladder WAKEB VAP VAN VBP VBN VMID VCM IBM3 IBM4 VDD VSS ladder"] = "\n".join([
+        swaps["xladder WAKE WAKEB VAP VAN VBP VBN VMID VCM IBM3 IBM4 VDD VSS ladder"] = "\n".join([
             f"vlap lap 0 {cm_a + ladder['va_idle'] / 2:.6f}", f"rlap lap VAP {ohms}",
             f"vlan lan 0 {cm_a - ladder['va_idle'] / 2:.6f}", f"rlan lan VAN {ohms}",
             f"vlbp lbp 0 {cm_b + ladder['vb_idle'] / 2:.6f}", f"rlbp lbp VBP {ohms}",
