@@ -43,7 +43,21 @@ tables:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-model layout datasheet:
+# integrator 1, drawn by Magic's device generators, and its picture for the documents
+layout: $(BUILD)/gds/integrator1.gds doc/integrator1_layout.png
+
+# Magic exits 0 after a script error, so the GDS is removed first and must exist after.
+$(BUILD)/gds/integrator1.gds: layout/integrator1.tcl
+	@mkdir -p $(BUILD)/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+		< /dev/null > $(BUILD)/gds/integrator1.log 2>&1
+	@test -s $@ || { tail -5 $(BUILD)/gds/integrator1.log >&2; exit 1; }
+
+doc/integrator1_layout.png: $(BUILD)/gds/integrator1.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
+
+model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 
