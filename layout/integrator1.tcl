@@ -126,14 +126,36 @@ proc strap {x1 y x2} {
     rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
-# one generated device, its origin placed on x y
-proc device {name cell x y args} {
+# one generated device, centred on x y, after an optional turn (sideways or clockwise)
+proc generate {name cell args} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$cell $name {*}$args
+}
+
+proc place {name x y {turn ""}} {
     select cell $name
+    if {$turn eq "sideways"} {
+        sideways
+    } elseif {$turn eq "clockwise"} {
+        clockwise 90
+    }
     lassign [box values] x1 y1 x2 y2
     move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
     select clear
+}
+
+proc device {name cell x y args} {
+    generate $name $cell {*}$args
+    place $name $x $y
+}
+
+# A MIM capacitor whose top plate has only the one narrow via3 column that the generator
+# must draw (ccov +1), on its west side or, turned sideways, on its east side. Magic counts
+# m4 over m3 inside the capacitor as wiring although the top plate shields it, so all
+# other m4 stays outside.
+proc mim {name x y size {turn ""}} {
+    generate $name cap_mim_m3_1 w $size l $size wmax $size lmax $size ccov +1
+    place $name $x $y $turn
 }
 
 # port label on a drawn rectangle
@@ -293,28 +315,29 @@ set cap_pitch 55.0
 set centre [expr {([column 0] + [column 9]) / 2.0}]
 for {set k 0} {$k < 4} {incr k} {
     set cap_x($k) [expr {$centre + ($k - 1.5) * $cap_pitch}]
+    set plate_column($k) [expr {$cap_x($k) - 25.28}]
 }
 set cap_units {top 0 A  top 1 B  top 2 B  top 3 A  bottom 0 B  bottom 1 A  bottom 2 A  bottom 3 B}
 foreach {side k kind} $cap_units {
     set sign [expr {$side eq "top" ? 1 : -1}]
-    set x $cap_x($k)
     set y [expr {$sign * $cap_y}]
-    device c${side}_$k cap_mim_m3_1 $x $y w 50 l 50 wmax 50 lmax 50
+    mim c${side}_$k $cap_x($k) $y 50
 
-    # top plate down or up to its trunk
+    # top-plate column down or up to its trunk
     if {$side eq "top"} {
         set reach [expr {$kind eq "A" ? 47.0 : 49.6}]
     } else {
         set reach [expr {$kind eq "B" ? 47.0 : 49.6}]
     }
-    rect m4 [expr {$x - 2.0}] [expr {$sign * $reach}] [expr {$x + 2.0}] [expr {$sign * 53.6}]
+    set x $plate_column($k)
+    rect m4 [expr {$x - 0.25}] [expr {$sign * $reach}] [expr {$x + 0.25}] [expr {$sign * 53.6}]
 }
 
 # top-plate trunks
-rect m4 [expr {$cap_x(0) - 2.0}] 47.0 [expr {$cap_x(3) + 2.0}] 49.0
-rect m4 [expr {$cap_x(1) - 2.0}] 49.6 [expr {$vgn_x + 0.6}] 51.6
-rect m4 [expr {$cap_x(0) - 2.0}] -49.0 [expr {$cap_x(3) + 2.0}] -47.0
-rect m4 [expr {$vgp_x - 0.6}] -51.6 [expr {$cap_x(2) + 2.0}] -49.6
+rect m4 [expr {$plate_column(0) - 0.25}] 47.0 [expr {$plate_column(3) + 0.25}] 49.0
+rect m4 [expr {$plate_column(1) - 0.25}] 49.6 [expr {$vgn_x + 0.6}] 51.6
+rect m4 [expr {$plate_column(0) - 0.25}] -49.0 [expr {$plate_column(3) + 0.25}] -47.0
+rect m4 [expr {$plate_column(1) - 0.25}] -51.6 [expr {$plate_column(2) + 0.25}] -49.6
 stack 2 4 $vgp_x 48.0 0.6 0.6
 stack 2 4 $vgn_x 50.6 0.6 0.6
 stack 2 4 $vgn_x -48.0 0.6 0.6
