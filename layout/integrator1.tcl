@@ -2,17 +2,18 @@
 
 # op-amp sizes: name, model, w of one finger, l, fingers, units placed
 set opamp_sizes {
-    mib     nfet_01v8_lvt  6     4    2   1
-    mpb1    nfet_01v8_lvt  7     4    1   1
-    mfp3    nfet_01v8_lvt  3.6   4    1   1
-    msp     nfet_01v8_lvt  9.25  4    2   1
-    msn     nfet_01v8_lvt  9.25  4    2   1
+    mib     nfet_01v8_lvt  10    4    3   1
+    mpb1    nfet_01v8_lvt  8.75  4    2   1
+    mfp3    nfet_01v8_lvt  8.25  4    1   1
+    msp     nfet_01v8_lvt  10    4    8   1
+    msn     nfet_01v8_lvt  10    4    8   1
     msd1    nfet_01v8_lvt  2     1    1   1
-    mcp     nfet_01v8_lvt  6     2    4   1
-    mcn     nfet_01v8_lvt  6     2    4   1
+    mcp     nfet_01v8_lvt  8     2    5   1
+    mcn     nfet_01v8_lvt  8     2    5   1
     mkp     nfet_01v8_lvt  6     1    2   1
     mkn     nfet_01v8_lvt  6     1    2   1
     mcb2    nfet_01v8_lvt  6     1    1   1
+    mcb3    nfet_01v8_lvt  6     1    5   1
     mfn2    nfet_01v8_lvt  2     1    1   1
     mfn1    nfet_01v8_lvt  3.7   0.3  1   1
     mflnp   nfet_01v8_lvt  2     1    1   1
@@ -27,11 +28,11 @@ set opamp_sizes {
     mpb2    pfet_01v8_lvt  6     2    1   2
     mcb1    pfet_01v8_lvt  6     2    1   1
     mfn3    pfet_01v8_lvt  6     2    1   1
-    mtail   pfet_01v8_lvt  6     2    10  1
+    mtail   pfet_01v8_lvt  6     2    20  1
     mtp     pfet_01v8_lvt  6.5   6    6   1
     mtn     pfet_01v8_lvt  6.5   6    6   1
-    min1    pfet_01v8_lvt  6.25  1    4   4
-    min2    pfet_01v8_lvt  6.25  1    4   4
+    min1    pfet_01v8_lvt  15.625 1.2  4   8
+    min2    pfet_01v8_lvt  15.625 1.2  4   8
     mfp1    pfet_01v8_lvt  1.14  0.5  1   1
     mfp2    pfet_01v8_lvt  6     1    2   1
     mflpp   pfet_01v8_lvt  6     1    2   1
@@ -60,6 +61,25 @@ set cmfb_sizes {
     a2      pfet_01v8_lvt  5     1    1   2
     b1      pfet_01v8_lvt  5     1    1   2
     b2      pfet_01v8_lvt  5     1    1   2
+}
+
+# res_high_po sizes: name, w, l
+array set resistor_sizes {
+    rib    {1 35.7}
+    rpb1   {1 60.3}
+    rfp3   {1 133}
+    rsp    {2 27.2}
+    rsn    {2 27.2}
+    rcp    {1 14.5}
+    rcn    {1 14.5}
+    rzpp   {1 22}
+    rznp   {1 22}
+    rzpn   {1 22}
+    rznn   {1 22}
+    cmrdc  {0.5 14.5}
+    cmrdr  {0.5 14.5}
+    rzp    {4 6.58}
+    rzn    {4 6.58}
 }
 
 drc off
@@ -158,6 +178,33 @@ proc mim {name x y size {turn ""}} {
     place $name $x $y $turn
 }
 
+# A resistor at the schematic's w and l, upright or turned clockwise. The kit's generators
+# stop at their own fixed widths, so the 0p35 one is given wmax, and Magic extracts every
+# width as res_high_po. ends(NAME,1) and ends(NAME,2) hold the centres of the low and high
+# heads on m1.
+proc resistor {name x y {turn ""}} {
+    global resistor_sizes ends
+    lassign $resistor_sizes($name) w l
+    generate $name res_high_po_0p35 w $w l $l wmax $w guard 0
+    place $name $x $y $turn
+    set reach [expr {$l / 2.0 + 1.0}]
+    if {$turn eq "clockwise"} {
+        set ends($name,1) [list [expr {$x - $reach}] $y]
+        set ends($name,2) [list [expr {$x + $reach}] $y]
+    } else {
+        set ends($name,1) [list $x [expr {$y - $reach}]]
+        set ends($name,2) [list $x [expr {$y + $reach}]]
+    }
+}
+
+# a resistor head brought up to m2, as a point for drop and run
+proc head {name end} {
+    global ends
+    lassign $ends($name,$end) x y
+    via v1 $x $y
+    return $ends($name,$end)
+}
+
 # port label on a drawn rectangle
 proc pin {name layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
@@ -192,8 +239,10 @@ set bus(inn) -42.42
 set bus(fbn) -43.72
 set ring_y 44.95
 set left_edge -36.0
-set outn_x 186.0
-set outp_x 188.5
+set zn_x 186.0
+set zp_x 188.5
+set outn_x 190.0
+set outp_x 191.6
 
 proc column {j} {
     global pitch
@@ -308,7 +357,7 @@ rect m2 [expr {$vgn_x - 0.5}] -49.5 [expr {$vgn_x + 0.5}] 52.1
 
 # ---------------------------------------------------------------- capacitors
 # Two rows of four 50 x 50 um units, ABBA above the quads and BAAB below, where A is VGP
-# to OUTN and B is VGN to OUTP. The top plates meet on m4 trunks between the rows and the
+# to ZN and B is VGN to ZP. The top plates meet on m4 trunks between the rows and the
 # quads, the bottom plates on m2 and m3 trunks outside.
 set cap_y 78.2
 set cap_pitch 55.0
@@ -355,22 +404,41 @@ foreach sign {1 -1} {
         rect m3 [expr {$x - 2.0}] [expr {$sign * ($plate_edge - 1.0)}] [expr {$x + 2.0}] [expr {$sign * ($plate_edge + 2.6)}]
         via v2 $x [expr {$sign * ($plate_edge + 1.6)}] 3.0 0.6
     }
-    rect m2 [expr {$cap_x(0) - 2.0}] [expr {$sign * ($plate_edge + 1.1)}] [expr {$outn_x - 1.2}] [expr {$sign * ($plate_edge + 2.1)}]
-    rect m3 [expr {$middle - 2.0}] [expr {$sign * ($plate_edge + 4.1)}] [expr {$outp_x + 0.6}] [expr {$sign * ($plate_edge + 5.1)}]
+    rect m2 [expr {$cap_x(0) - 2.0}] [expr {$sign * ($plate_edge + 1.1)}] [expr {$zn_x - 1.2}] [expr {$sign * ($plate_edge + 2.1)}]
+    rect m3 [expr {$middle - 2.0}] [expr {$sign * ($plate_edge + 4.1)}] [expr {$zp_x + 0.6}] [expr {$sign * ($plate_edge + 5.1)}]
 }
 
-# OUTN runs down on m2 and OUTP on m3 at the right of the capacitors. Below, the OUTP inner
-# trunk rises to m3 to cross OUTN, and the OUTN outer trunk drops to m2 under OUTP.
+# ZN runs down on m2 and ZP on m3 at the right of the capacitors. Below, the ZP inner trunk
+# rises to m3 to cross ZN, and the ZN outer trunk drops to m2 under ZP.
 set top_inner [expr {$plate_edge + 1.6}]
 set top_outer [expr {$plate_edge + 4.6}]
-rect m2 [expr {$outn_x - 1.2}] [expr {$top_inner - 0.5}] [expr {$outn_x + 0.6}] [expr {$top_inner + 0.5}]
-rect m2 [expr {$outn_x - 0.6}] -$top_outer [expr {$outn_x + 0.6}] $top_inner
-rect m3 [expr {$outp_x - 0.6}] -$top_inner [expr {$outp_x + 0.6}] $top_outer
-via v2 [expr {$outn_x - 2.0}] -$top_inner 0.6 0.6
-rect m3 [expr {$outn_x - 2.0}] [expr {-$top_inner - 0.5}] [expr {$outp_x + 0.6}] [expr {-$top_inner + 0.5}]
-via v2 $outn_x -$top_outer 0.6 0.6
-via v1 $outn_x $bus(outn) 0.6 0.4
-stack 1 3 $outp_x $bus(outp) 0.6 0.4
+rect m2 [expr {$zn_x - 1.2}] [expr {$top_inner - 0.5}] [expr {$zn_x + 0.6}] [expr {$top_inner + 0.5}]
+rect m2 [expr {$zn_x - 0.6}] -$top_outer [expr {$zn_x + 0.6}] $top_inner
+rect m3 [expr {$zp_x - 0.6}] -$top_inner [expr {$zp_x + 0.6}] $top_outer
+via v2 [expr {$zn_x - 2.0}] -$top_inner 0.6 0.6
+rect m3 [expr {$zn_x - 2.0}] [expr {-$top_inner - 0.5}] [expr {$zp_x + 0.6}] [expr {-$top_inner + 0.5}]
+via v2 $zn_x -$top_outer 0.6 0.6
+
+# Lead resistors, side by side between the quads and the Z lines. rzp takes OUTN from the bus
+# above to ZN, rzn takes ZP to OUTP on the bus below. The buses are far enough away for the
+# resistors to grow by a fifth.
+resistor rzn 172.0 0.0
+resistor rzp 177.3 0.0
+lassign $ends(rzp,2) x y
+rect m1 [expr {$x - 0.5}] $y [expr {$x + 0.5}] $bus(outn)
+lassign [head rzp 1] x y
+rect m2 $x [expr {$y - 0.25}] $zn_x [expr {$y + 0.25}]
+lassign $ends(rzn,1) x y
+rect m1 [expr {$x - 0.5}] $bus(outp) [expr {$x + 0.5}] $y
+lassign [head rzn 2] x y
+via v2 $x $y
+rect m3 $x [expr {$y - 0.25}] $zp_x [expr {$y + 0.25}]
+
+# OUTN and OUTP down to the CMFB on m2, right of the Z lines
+rect m2 [expr {$outn_x - 0.3}] -84.8 [expr {$outn_x + 0.3}] $bus(outn)
+rect m2 [expr {$outp_x - 0.3}] -83.8 [expr {$outp_x + 0.3}] $bus(outp)
+via v1 $outn_x $bus(outn) 0.4 0.4
+via v1 $outp_x $bus(outp) 0.4 0.4
 
 # Each virtual ground runs to the op-amp on m3 over the output bus that its own capacitors
 # tie it to (VGP over OUTN), so the coupling adds to its integrating capacitor. It crosses
@@ -392,7 +460,7 @@ foreach {name model w l fingers units} $opamp_sizes {
 foreach {name model w l fingers units} $cmfb_sizes {
     set size(cm$name) [list $model $w $l $fingers $units]
 }
-set diodes {mpb2 mfp1 mfp2 mcb2 mfn2 mfn1 mib cmdc cmdr cmib cmpb2}
+set diodes {mpb2 mfp1 mfp2 mcb2 mcb3 mfn2 mfn1 mib cmdc cmdr cmib cmpb2}
 
 # One transistor with its strips gathered. Even strips go to a bar on the far side, odd
 # strips to a bar beyond the gate line on the channel side, and the gate line has a via at
@@ -594,25 +662,38 @@ proc own_well {inst} {
     rect nwell [expr {$x1 - 1.5}] [expr {$bottom - 0.5}] [expr {$x2 + 1.5}] [expr {$top + 0.5}]
 }
 
-# The op-amp and CMFB rows are centred on centre_x, and the parts beside the left Miller
-# capacitors hang off op_left. Tracks keep their heights when sizes change and most lanes
-# follow the rows they pass, so a re-size moves only a few wires.
-set centre_x 274.0
-set op_left 203.0
+# The op-amp and CMFB rows are centred on centre_x. Each side has a column with the Miller
+# capacitors and their resistors, mirrored about centre_x, and the left one hangs off
+# op_left. Tracks keep their heights when sizes change and most lanes follow the rows they
+# pass, so a re-size moves only a few wires.
+set centre_x 310.0
+set op_left 201.0
+set miller_x 235.0
 set vss_rail -112.0
 set quad_vss_x 193.0
 
+# a lane carried on down to a resistor head, with a jog when the lane runs beside it
+proc lane_to {x y res end} {
+    global ends
+    lassign $ends($res,$end) head_x head_y
+    stack 1 3 $head_x $head_y
+    rect m3 [expr {$x - 0.2}] $head_y [expr {$x + 0.2}] $y
+    if {$head_x != $x} {
+        rect m3 [expr {min($x, $head_x) - 0.2}] [expr {$head_y - 0.2}] [expr {max($x, $head_x) + 0.2}] [expr {$head_y + 0.2}]
+    }
+}
+
 # ---------------------------------------------------------------- CMFB
 # Each pair is split into halves placed ABBA beside its tail source. The load diodes share
-# the lower row with the bias mirror.
+# the lower row with the bias mirror, and their source resistors lie side by side below it.
 set cm_pairs {cma1_1 cma2_1 cma2_2 cma1_2 cmta cmpb2 cmtb cmb1_1 cmb2_1 cmb2_2 cmb1_2}
-centred p -72.0 1.2 $cm_pairs
-centred n -86.0 1.2 {cmib cmpb1 2.0 cmdr cmdc}
-supply p -65.0 [left cma1_1] [right cmb1_2] -72.0
-supply n -94.0 [left cmib] [right cmdc]
-tie cmpb2 -65.0
-foreach inst {cmib cmpb1 cmdr cmdc} {
-    tie $inst -94.0
+centred p -80.0 1.2 $cm_pairs
+centred n -94.0 1.2 {cmib cmpb1 2.0 cmdr cmdc}
+supply p -73.0 [left cma1_1] [right cmb1_2] -80.0
+supply n -102.0 [left cmib] [right cmdc]
+tie cmpb2 -73.0
+foreach inst {cmib cmpb1} {
+    tie $inst -102.0
 }
 
 # The tail sources have their tails on the far bar, next to the pairs' sources, and their
@@ -622,8 +703,8 @@ join_bars cmtb cmb1_2 a
 foreach inst {cmta cmtb} {
     lassign [at $inst b] x y
     via v2 $x $y
-    rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] -65.0
-    stack 1 3 $x -65.0
+    rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] -73.0
+    stack 1 3 $x -73.0
 }
 
 set ibcm_x [expr {[left cmib] - 1.7}]
@@ -632,75 +713,130 @@ join_gates cmib cmpb1 [expr {$ibcm_x - 0.2}]
 stack 1 3 $ibcm_x [lindex [at cmib g] 1]
 rect m3 [expr {$ibcm_x - 0.2}] -110.0 [expr {$ibcm_x + 0.2}] [lindex [at cmib g] 1]
 
-run -74.5 [list [at cmpb2 b] [at cmpb1 b]]
-run -75.5 [list [at cma1_1 g] [at cma1_2 g]] $outp_x
-via v3 $outp_x -75.5
-run -76.5 [list [at cmb1_1 g] [at cmb1_2 g]] $outn_x
-stack 2 4 $outn_x -76.5
-run -78.5 [list [at cma1_1 b] [at cma1_2 b] [at cmb1_1 b] [at cmb1_2 b] [at cmdc b]]
-run -79.5 [list [at cma2_1 b] [at cma2_2 b] [at cmb2_1 b] [at cmb2_2 b] [at cmdr b]]
+run -82.5 [list [at cmpb2 b] [at cmpb1 b]]
+run -83.5 [list [at cma1_1 g] [at cma1_2 g]] $outp_x
+stack 2 4 $outp_x -83.5
+run -84.5 [list [at cmb1_1 g] [at cmb1_2 g]] $outn_x
+stack 2 4 $outn_x -84.5
+run -86.5 [list [at cma1_1 b] [at cma1_2 b] [at cmb1_1 b] [at cmb1_2 b] [at cmdc b]]
+run -87.5 [list [at cma2_1 b] [at cma2_2 b] [at cmb2_1 b] [at cmb2_2 b] [at cmdr b]]
 set vcm_x [expr {[left cma1_1] - 5.86}]
-run -77.5 [list [at cma2_1 g] [at cma2_2 g] [at cmb2_1 g] [at cmb2_2 g]] $vcm_x
-lane $vcm_x -77.5
-rect m3 [expr {$vcm_x - 0.2}] -110.0 [expr {$vcm_x + 0.2}] -77.5
+run -85.5 [list [at cma2_1 g] [at cma2_2 g] [at cmb2_1 g] [at cmb2_2 g]] $vcm_x
+lane $vcm_x -85.5
+rect m3 [expr {$vcm_x - 0.2}] -110.0 [expr {$vcm_x + 0.2}] -85.5
+
+# load diodes' source resistors, far heads under the CMC diode and VSS heads down to the rail
+set x [lindex [at cmdc a 2] 0]
+resistor cmrdr [expr {$x - 8.25}] -104.5 clockwise
+resistor cmrdc [expr {$x - 8.25}] -106.6 clockwise
+run -104.5 [list [at cmdr a 2] [head cmrdr 2]]
+run -106.6 [list [at cmdc a 1] [head cmrdc 2]]
+set x [lindex $ends(cmrdr,1) 0]
+rect m1 [expr {$x - 0.3}] $vss_rail [expr {$x + 0.3}] -104.5
 
 # ---------------------------------------------------------------- op-amp
 # Rows of one type each, the P half left of the centre line and the N half right of it.
-# The input pair is ABBAABBA in one row. Each mirror sits in one row in one orientation
-# with its diode, but for the CMC mirror, whose diode is the CMFB load.
-set pair {min1_1 min2_1 min2_2 min1_2 min1_3 min2_3 min2_4 min1_4}
+# The input pair is ABBA four times over in one row. Each mirror sits in one row in one
+# orientation with its diode, but for the CMC mirror, whose diode is the CMFB load.
+set pair {min1_1 min2_1 min2_2 min1_2 min1_3 min2_3 min2_4 min1_4 min1_5 min2_5 min2_6 min1_6 min1_7 min2_7 min2_8 min1_8}
 set pair_left [centred p 30.0 1.2 $pair]
 row p 30.0 [expr {$pair_left - 2.0 - [span 1.2 {msi1 mcpp mop mfp1}]}] 1.2 {msi1 mcpp mop mfp1}
-row p 30.0 [expr {[right min1_4] + 2.0}] 1.2 {mopn mcpn}
+row p 30.0 [expr {[right min1_8] + 2.0}] 1.2 {mopn mcpn}
 row p 30.0 $op_left 1.2 {msd2 msd3}
 row p 34.5 $op_left 1.2 {msd5 msd4}
 centred p 90.0 1.4 {mtp mcb1 mpb2_1 mtail mpb2_2 mfn3 mtn}
 centred p 62.0 11.13 {mflpp mfp2 mflpn}
 centred n -2.0 1.2 {mcop mcgp mon mflnp mfn2 mfn1 mflnn monn mcgn mcon}
 row n -2.0 [expr {[right mcon] + 2.2}] 1.2 {msi2}
-centred n -22.0 1.2 {mkp mcp mcb2 mcn mkn}
+centred n -22.0 1.2 {mkp mcp mcb2 mcb3 mcn mkn}
 centred n -44.0 1.2 {mfp3 msp mib msn mpb1}
 row n -44.0 [expr {[right mpb1] + 2.0}] 1.2 {msd1}
 
-set left_cap_x [expr {$op_left + 11.0}]
-set right_cap_x [expr {$centre_x + 54.0}]
-foreach {name x y} [list ccpp $left_cap_x -12.0  ccnp $left_cap_x -34.0  ccpn $right_cap_x -12.0  ccnn $right_cap_x -34.0] {
-    device $name cap_mim_m3_1 $x $y w 19 l 19
+# Miller capacitors with their resistors on the rows' side. The left pair is turned
+# sideways, so every top-plate column faces its resistor.
+set miller_right [expr {2 * $centre_x - $miller_x}]
+set left_cap_x [expr {$miller_x - 17.93}]
+set right_cap_x [expr {2 * $centre_x - $left_cap_x}]
+foreach {name x y turn} [list ccpp $left_cap_x -10.0 sideways  ccnp $left_cap_x -40.0 sideways \
+        ccpn $right_cap_x -10.0 ""  ccnn $right_cap_x -40.0 ""] {
+    mim $name $x $y 28 $turn
 }
-foreach k {1 2 3} {
-    device rcb_$k res_high_po_0p35 [expr {$op_left + 23.0 + 3.0 * $k}] -80.0 l 30 guard 0
+foreach {name x y} [list rzpp $miller_x -10.0  rznp $miller_x -40.0  rzpn $miller_right -10.0  rznn $miller_right -40.0] {
+    resistor $name $x $y
+}
+# low heads over to the top-plate columns, 14.37 um from the capacitors' centres
+foreach {name column} [list rzpp [expr {$left_cap_x + 14.37}]  rznp [expr {$left_cap_x + 14.37}] \
+        rzpn [expr {$right_cap_x - 14.37}]  rznn [expr {$right_cap_x - 14.37}]] {
+    lassign $ends($name,1) x y
+    stack 1 4 $x $y
+    rect m4 [expr {min($x, $column) - 0.25}] [expr {$y - 0.25}] [expr {max($x, $column) + 0.25}] [expr {$y + 0.25}]
 }
 
 # supplies, wells and ties
 set row1_right [right mtn]
-set vdd_x [expr {$row1_right + 10.2}]
-set vss_x [expr {$row1_right + 11.7}]
+set pbias_x [expr {$right_cap_x + 16.5}]
+set vfn_x [expr {$right_cap_x + 18.0}]
+set vdd_x [expr {$right_cap_x + 19.5}]
+set vss_x [expr {$right_cap_x + 21.0}]
 supply p 98.5 [left mtp] $row1_right 90.0
-supply p 40.0 $op_left [right mcpn] 30.0
+supply p 49.4 $op_left [right mcpn] 30.0
+
+# The input pair is tall enough that its lower p-diffusion is more than 15 um from the tap
+# above (LU.3), so the row gets a second tap under its gate lines.
+tap n $op_left 28.215 [right mcpn] 28.385
+rect nwell [expr {$op_left - 1.0}] 27.9 [expr {[right mcpn] + 1.0}] 29.5
+strap $op_left 28.3 [right mcpn]
 supply n -10.0 [left mcop] [right msi2]
-supply n -30.0 [left mkp] [right mkn]
-supply n -55.25 [left mfp3] [right msd1]
+supply n -32.0 [expr {[left mkp] - 3.5}] [right mkn]
+supply n -56.0 [expr {[left mfp3] - 3.4}] [right msd1]
 foreach inst {mtp mcb1 mpb2_1 mtail mpb2_2 mfn3 mtn} {
     tie $inst 98.5
 }
 foreach inst {msd5 msi1 mcpp mop mfp1 mopn mcpn} {
-    tie $inst 40.0
+    tie $inst 49.4
 }
 foreach inst {mcop mcgp mon mfn1 monn mcgn mcon msi2} {
     tie $inst -10.0
 }
-foreach inst {mcp mcn} {
-    tie $inst -30.0
-}
-foreach inst {mfp3 msp mib msn mpb1 msd1} {
-    tie $inst -55.25
-}
+tie mcb3 -32.0
+tie msd1 -56.0
 foreach inst {mflpp mfp2 mflpn} {
     own_well $inst
 }
 
+# IB mirror source resistors, side by side under their row with the VSS heads in line on the
+# left. Each source drops to its resistor's centre line and runs along it on m4 to the head.
+set bank_left [expr {[left mfp3] - 2.0}]
+set y -58.5
+foreach {name pitch} {rsp 0 rsn 3.24 rib 2.74 rpb1 2.24 rfp3 2.24} {
+    set y [expr {$y - $pitch}]
+    set l [lindex $resistor_sizes($name) 1]
+    resistor $name [expr {$bank_left + $l / 2.0}] $y clockwise
+}
+lassign $ends(rfp3,1) x y
+rect m1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] -56.0
+foreach {inst name} {msp rsp msn rsn mib rib mpb1 rpb1 mfp3 rfp3} {
+    lassign [at $inst a end] x bar
+    if {$inst eq "msp"} {
+        set x [lindex $ends(rsp,2) 0]
+    } elseif {$inst in {msn mib}} {
+        set x [expr {([left $inst] + [right $inst]) / 2}]
+    }
+    run [lindex $ends($name,2) 1] [list [list $x $bar] [head $name 2]]
+}
+
+# CMC sink source resistors in one line under their row, each far head under its last source
+# strip and its VSS head up to the strap
+foreach {inst name} {mcp rcp mcn rcn} {
+    lassign [at $inst a end] x y
+    resistor $name [expr {$x - 8.25}] -35.0 clockwise
+    rect m2 [expr {$x - 0.2}] -35.0 [expr {$x + 0.2}] $y
+    via v1 $x -35.0
+    set x [lindex $ends($name,1) 0]
+    rect m1 [expr {$x - 0.3}] -35.0 [expr {$x + 0.3}] -32.0
+}
+
 # gate lines: pbias across the top row, IBOP across the bottom row, VSS on the pull-up chain
-set pbias_x [expr {$row1_right + 7.0}]
 set ibop_x [expr {[left mfp3] - 2.0}]
 join_gates mtp mtn
 rect m1 [expr {$row1_right - 0.5}] [expr {[lindex [at mtn g] 1] - 0.2}] [expr {$pbias_x + 0.2}] [expr {[lindex [at mtn g] 1] + 0.2}]
@@ -711,8 +847,8 @@ rect m1 [expr {$op_left - 0.9}] [lindex [at msd2 g] 1] [expr {$op_left - 0.5}] [
 rect m1 $quad_vss_x 31.6 [expr {$op_left - 0.5}] 32.0
 
 # input pair sources, and the tail from the tail source
-join_bars min1_1 min1_4 a
-foreach {one two} {min2_2 min1_2  min1_3 min2_3} {
+join_bars min1_1 min1_8 a
+foreach {one two} {min2_4 min1_4  min1_5 min2_5} {
     set x [expr {([right $one] + [left $two]) / 2}]
     via v2 $x [lindex [at mtail b] 1]
     rect m3 [expr {$x - 0.2}] [lindex [at $one a] 1] [expr {$x + 0.2}] [lindex [at mtail b] 1]
@@ -735,73 +871,88 @@ via v2 $x $y2
 rect m3 [expr {$x - 0.2}] $y2 [expr {$x + 0.2}] $y1
 
 # virtual grounds into the pair
-run 16.94 [list [at min1_1 g] [at min1_2 g] [at min1_3 g] [at min1_4 g]] $vg_end
+set units_a {min1_1 min1_2 min1_3 min1_4 min1_5 min1_6 min1_7 min1_8}
+set units_b {min2_1 min2_2 min2_3 min2_4 min2_5 min2_6 min2_7 min2_8}
+set points {}
+foreach inst $units_a {
+    lappend points [at $inst g]
+}
+run 16.94 $points $vg_end
 rect m4 $vg_end [expr {$bus(outp) - 0.4}] 196.9 [expr {$bus(outp) + 0.4}]
 lane 196.5 $bus(outp) 13.0
-run 13.0 [list [at min2_1 g] [at min2_2 g] [at min2_3 g] [at min2_4 g]] 196.5
+set points {}
+foreach inst $units_b {
+    lappend points [at $inst g]
+}
+run 13.0 $points 196.5
 
-# folding nodes
+# Folding nodes. min2_1 takes its second drain strip, clear of the foldp lane, and the last
+# B unit's drain strip is the foldn lane itself.
 set foldp_x [expr {[lindex [at min2_1 g] 0] + 1.195}]
-set foldn_x [lindex [at min2_4 b 1] 0]
-run 22.0 [list [at min1_1 b 0] [at min1_2 b 1] [at min1_3 b 0] [at min1_4 b 0]] $foldp_x
+set foldn_x [lindex [at min2_8 b 1] 0]
+set points {}
+foreach inst $units_a {
+    lappend points [at $inst b 0]
+}
+run 22.0 $points $foldp_x
 lane $foldp_x 22.0 -17.0 -32.0
 run -17.0 [list [at mcp b 0]] $foldp_x
 run -32.0 [list [at mkp a 1] [at msp b]] $foldp_x
-run 21.0 [list [at min2_1 b 1] [at min2_2 b 0] [at min2_3 b 1]] $foldn_x
-drop [at min2_4 b 1] -33.0
+set points [list [at min2_1 b 1]]
+foreach inst [lrange $units_b 1 end-1] {
+    lappend points [at $inst b 0]
+}
+run 21.0 $points $foldn_x
+drop [at min2_8 b 1] -33.0
 via v3 $foldn_x 21.0
 via v3 $foldn_x -18.0
 run -18.0 [list [at mcn b 0]] $foldn_x
 run -33.0 [list [at mkn a 1] [at msn b]] $foldn_x
 
-# class-AB gates, P half, with the Miller capacitors' top plates at the lanes' ends
-set pgp_x [expr {$op_left + 19.9}]
-set ngp_x [expr {$op_left + 22.2}]
-via v2 $pgp_x [lindex [at mtp b] 1]
-lane $pgp_x [lindex [at mtp b] 1] 87.0 26.0 1.5
-run 87.0 [list [at mflpp a 0]] $pgp_x
+# cascode bottom: the cascode diode's source and the diode below it
+run -19.0 [list [at mcb2 a] [at mcb3 b]]
+
+# class-AB gates, P half, down to the Miller resistors
+set pgp_x $miller_x
+set ngp_x [expr {$miller_x + 2.0}]
+run 87.0 [list [at mtp b 0] [at mflpp a 0]] $pgp_x
+lane $pgp_x 87.0 26.0
+lane_to $pgp_x 26.0 rzpp 2
 run 26.0 [list [shifted mcpp b 0.5] [at mop g] [at mflnp b]] $pgp_x
 run 56.0 [list [at mflpp b]] $ngp_x
-lane $ngp_x 56.0 11.0 -12.0 -45.5
+lane $ngp_x 56.0 11.0 -12.0
+lane_to $ngp_x -12.0 rznp 2
 run 11.0 [list [shifted mcgp b 0.5] [at mon g]] $ngp_x
 run -12.0 [list [at mkp b] [at mflnp a]] $ngp_x
 
 # class-AB gates, N half
-set ngn_x [expr {$right_cap_x - 13.0}]
-set pgn_x [expr {$right_cap_x - 9.5}]
-via v2 $pgn_x [lindex [at mtn b] 1]
-lane $pgn_x [lindex [at mtn b] 1] 86.0 25.0 1.5
-run 86.0 [list [at mflpn a 1]] $pgn_x
+set pgn_x $miller_right
+set ngn_x [expr {$miller_right - 2.0}]
+run 86.0 [list [at mflpn a 1] [at mtn b end]] $pgn_x
+lane $pgn_x 86.0 25.0
+lane_to $pgn_x 25.0 rzpn 2
 run 25.0 [list [at mflnn b] [at mopn g] [shifted mcpn b 0.5]] $pgn_x
 run 55.0 [list [at mflpn b]] $ngn_x
-lane $ngn_x 55.0 10.0 -13.0 -45.5
+lane $ngn_x 55.0 10.0 -13.0
+lane_to $ngn_x -13.0 rznn 2
 run 10.0 [list [shifted mcgn b 0.5] [at monn g]] $ngn_x
 run -13.0 [list [at mkn b] [at mflnn a]] $ngn_x
 
-# Miller capacitors' top plates reach their lanes upwards (pgp, pgn) or downwards (ngp,
-# ngn), clear of the bottom-plate strips on their right
-set x $left_cap_x
-rect m4 [expr {$x + 2.0}] -2.9 [expr {$x + 8.5}] 2.0
-rect m4 [expr {$x + 2.0}] 1.0 [expr {$pgp_x + 0.25}] 2.0
-rect m4 [expr {$x - 4.0}] -46.0 [expr {$x + 8.5}] -43.0
-rect m4 [expr {$x - 4.0}] -46.0 [expr {$ngp_x + 0.25}] -45.0
-rect m4 [expr {$pgn_x - 0.5}] -2.9 [expr {$pgn_x + 5.5}] 2.0
-rect m4 [expr {$pgn_x - 0.5}] -46.0 [expr {$pgn_x + 5.5}] -43.0
-rect m4 [expr {$ngn_x - 0.25}] -46.0 [expr {$pgn_x + 5.5}] -45.0
-
-# outputs, with the Miller capacitors' bottom plates, and the pins at the left
-run 19.5 [list [at mop b 1] [shifted mcop b 0.5] [at mon b 2]] [list 191.0 [expr {$op_left + 2.0}]]
-lane [expr {$op_left + 2.0}] 19.5
-rect m3 [expr {$op_left + 1.8}] -2.5 [expr {$op_left + 2.2}] 19.5
-rect m3 [expr {$left_cap_x - 10.0}] -24.5 [expr {$left_cap_x + 10.0}] -21.5
-run 18.5 [list [at mopn b 1] [shifted mcon b 0.5] [at monn b 2]] [list 191.0 [expr {$right_cap_x + 9.0}]]
-lane [expr {$right_cap_x + 9.0}] 18.5
-rect m3 [expr {$right_cap_x + 8.8}] -2.5 [expr {$right_cap_x + 9.2}] 18.5
-rect m3 [expr {$right_cap_x - 10.0}] -24.5 [expr {$right_cap_x + 10.0}] -21.5
+# outputs down to the Miller capacitors' bottom plates, which are joined across each column
+set drvp_x [expr {$op_left + 3.0}]
+set drvn_x [expr {2 * $centre_x - $drvp_x}]
+run 19.5 [list [at mop b 1] [shifted mcop b 0.5] [at mon b 2]] [list 191.0 $drvp_x]
+run 18.5 [list [at mopn b 1] [shifted mcon b 0.5] [at monn b 3]] [list 191.0 $drvn_x]
+foreach {x y} [list $drvp_x 19.5 $drvn_x 18.5] {
+    lane $x $y
+    rect m3 [expr {$x - 0.2}] 3.7 [expr {$x + 0.2}] $y
+}
+foreach x [list $left_cap_x $right_cap_x] {
+    rect m3 [expr {$x - 12.0}] -26.0 [expr {$x + 12.0}] -24.0
+}
 
 # bias lines
 set vcn_x [expr {([right mop] + [left mfp1]) / 2}]
-set vfn_x [expr {$row1_right + 8.7}]
 set vfp_x [expr {[lindex [at min2_1 g] 0] - 0.905}]
 set fpa_x [expr {([right mfp1] + [left min1_1]) / 2}]
 set cmc_x [expr {[left mfp3] - 3.7}]
@@ -809,8 +960,8 @@ run 85.0 [list [at mcb1 b]] $vcn_x
 lane $vcn_x 85.0 -15.0
 run -15.0 [list [at mkp g] [at mcb2 b] [at mkn g]] $vcn_x
 run -16.0 [list [at mcp g] [at mcn g]] $cmc_x
-lane $cmc_x -16.0 -78.5
-track -78.5 $cmc_x [lindex [at cma1_1 b] 0]
+lane $cmc_x -16.0 -86.5
+track -86.5 $cmc_x [lindex [at cma1_1 b] 0]
 run 84.0 [list [at mfn3 b]] $vfn_x
 lane $vfn_x 84.0 8.0
 run 8.0 [list [at mflnp g] [at mfn2 b] [at mflnn g]] $vfn_x
@@ -820,8 +971,8 @@ run 57.0 [list [at mflpp g] [at mfp2 b] [at mflpn g]] $vfp_x
 drop [shifted mfp1 b [expr {$fpa_x - [lindex [at mfp1 b] 0]}]] 83.0
 run 83.0 [list [at mfp2 a 0]] $fpa_x
 stack 1 3 $pbias_x [lindex [at mtn g] 1]
-lane $pbias_x [lindex [at mtn g] 1] -47.0
-run -47.0 [list [at mpb1 b]] $pbias_x
+lane $pbias_x [lindex [at mtn g] 1] -55.0
+run -55.0 [list [at mpb1 b]] $pbias_x
 run 3.0 [list [at mfn2 a] [at mfn1 b]]
 stack 1 3 $ibop_x [lindex [at mfp3 g] 1]
 rect m3 [expr {$ibop_x - 0.2}] -110.0 [expr {$ibop_x + 0.2}] [lindex [at mfp3 g] 1]
@@ -833,27 +984,17 @@ lane $sleep_x 6.0 -38.0
 run -38.0 [list [at msd1 b]] $sleep_x
 run 5.0 [list [at mcpp g] [at mcpn g] [shifted msi1 b 0.5] [shifted msi2 b 0.5]]
 
-# cascode bias resistor: three series pieces from cbot down to VSS
-set r1 [expr {$op_left + 26.0}]
-run -34.5 [list [at mcb2 a]] $r1
-lane $r1 -34.5
-rect m3 [expr {$r1 - 0.2}] -64.0 [expr {$r1 + 0.2}] -34.5
-stack 1 3 $r1 -64.0
-rect m1 [expr {$r1 - 0.1}] -96.2 [expr {$r1 + 3.1}] -95.8
-rect m1 [expr {$r1 + 2.9}] -64.2 [expr {$r1 + 6.1}] -63.8
-rect m1 [expr {$r1 + 5.85}] $vss_rail [expr {$r1 + 6.15}] -95.0
-
 # supplies to the lines at the right, and the substrate ring of the quads to VSS
-foreach {y x} [list 98.5 $row1_right  40.0 [right mcpn]  -65.0 [right cmb1_2]] {
+foreach {y x} [list 98.5 $row1_right  49.4 [right mcpn]  28.3 [right mcpn]  -73.0 [right cmb1_2]] {
     rect m1 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$vdd_x + 0.3}] [expr {$y + 0.2}]
     via v1 $vdd_x $y
 }
-rect m2 [expr {$vdd_x - 0.3}] -65.0 [expr {$vdd_x + 0.3}] 98.5
-foreach {y x} [list -10.0 [right msi2]  -30.0 [right mkn]  -55.25 [right msd1]  -94.0 [right cmdc]] {
+rect m2 [expr {$vdd_x - 0.3}] -73.0 [expr {$vdd_x + 0.3}] 98.5
+foreach {y x} [list -10.0 [right msi2]  -32.0 [right mkn]  -56.0 [right msd1]  -102.0 [right cmdc]] {
     rect m1 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$vss_x + 0.3}] [expr {$y + 0.2}]
     via v1 $vss_x $y
 }
-rect m1 $quad_vss_x -55.45 [expr {[left mfp3] + 0.5}] -55.05
+rect m1 $quad_vss_x -56.2 [expr {[left mfp3] - 3.0}] -55.8
 rect m1 $left_edge [expr {$vss_rail - 0.4}] [expr {$vss_x + 0.3}] [expr {$vss_rail + 0.4}]
 via v1 $vss_x $vss_rail
 rect m2 [expr {$vss_x - 0.3}] $vss_rail [expr {$vss_x + 0.3}] -10.0
@@ -869,6 +1010,11 @@ foreach name [array names size] {
         error "$name has [lindex $size($name) 4] units in its table and $placed placed"
     }
 }
+foreach name [array names resistor_sizes] {
+    if {![info exists ends($name,1)]} {
+        error "resistor $name is not placed"
+    }
+}
 
 # ---------------------------------------------------------------- ports
 pin INP m1 $left_edge [expr {$bus(inp) - 0.4}] [expr {$left_edge + 1.0}] [expr {$bus(inp) + 0.4}]
@@ -877,8 +1023,8 @@ pin FBP m1 $left_edge [expr {$bus(fbp) - 0.4}] [expr {$left_edge + 1.0}] [expr {
 pin FBN m1 $left_edge [expr {$bus(fbn) - 0.4}] [expr {$left_edge + 1.0}] [expr {$bus(fbn) + 0.4}]
 pin VC1 m1 $left_edge [expr {$bus(vc1_top) - 0.4}] [expr {$left_edge + 1.0}] [expr {$bus(vc1_top) + 0.4}]
 pin VC2 m1 $left_edge [expr {$bus(vc2_r1) - 0.4}] [expr {$left_edge + 1.0}] [expr {$bus(vc2_r1) + 0.4}]
-pin OUTN m2 [expr {$outn_x - 0.6}] -10.0 [expr {$outn_x + 0.6}] -9.0
-pin OUTP m3 [expr {$outp_x - 0.6}] 9.0 [expr {$outp_x + 0.6}] 10.0
+pin OUTN m2 [expr {$outn_x - 0.3}] -30.0 [expr {$outn_x + 0.3}] -29.0
+pin OUTP m2 [expr {$outp_x - 0.3}] -40.0 [expr {$outp_x + 0.3}] -39.0
 pin DRVP m4 190.75 19.25 191.75 19.75
 pin DRVN m4 190.75 18.25 191.75 18.75
 pin VCM m3 [expr {$vcm_x - 0.2}] -110.0 [expr {$vcm_x + 0.2}] -109.0
