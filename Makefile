@@ -3,11 +3,12 @@ CONFIG  := signoff/pontune.toml
 BUILD   := build
 RTL     := rtl/pontune_cal.sv
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
 BENCHES := cal range thd noise stab startup
 
 .PHONY: all setup rtl logic-bench cal sim tables test model layout datasheet signoff clean
 
-all: rtl
+all: rtl layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["integrator", "integrator1", "biquad", "master", "pontune_core", "pontune"]
+LEVELS = ["integrator", "biquad", "master", "pontune_core", "pontune"]
 LOGIC = ROOT / "build" / "rtl" / "pontune_cal_cosim.vvp"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s.*)?$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"

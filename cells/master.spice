@@ -34,7 +34,7 @@ xcn4 XN BP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * Reset: the op-amp closes on itself and stores its offset, both plates of each integrating
 * capacitor sit at VCM, so the output starts from a true zero when the capacitors are put back.
-xsap AP RST OUTN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um: 0.15 kOhm, so its pole with the 10 pF offset capacitor sits far above the 12 MHz auto-zero crossover
+xsap AP RST OUTN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um: 0.15 kOhm, so its pole with the 10 pF offset capacitor sits near 100 MHz, well above the 28 MHz auto-zero crossover
 xsan AN RST OUTP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xsap
 xsxp XP RST VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets 30 pF within a few ns
 xsxn XN RST VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xsxp

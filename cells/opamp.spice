@@ -92,6 +92,8 @@ xmcgp ngp sleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xmcgn ngn sleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmcgp
 xmcpp pgp wake VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate clamp, off awake
 xmcpn pgn wake VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmcpp
+xmcfn vfn sleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the floating NMOS off asleep
+xmcfp vfp wake VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the floating PMOS off asleep
 * The outputs are held low while asleep, because leakage of the output PMOS at 125 C
 * otherwise charges them up over microseconds and the master couples that drift into VCM.
 xmcop OUTP sleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 3 kOhm, against some uA of leakage
