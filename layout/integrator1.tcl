@@ -25,6 +25,7 @@ set opamp_sizes {
     mcgn    nfet_01v8      0.42  0.5  1   1
     mcop    nfet_01v8      0.42  0.5  1   1
     mcon    nfet_01v8      0.42  0.5  1   1
+    mcfn    nfet_01v8      0.42  0.5  1   1
     mpb2    pfet_01v8_lvt  6     2    1   2
     mcb1    pfet_01v8_lvt  6     2    1   1
     mfn3    pfet_01v8_lvt  6     2    1   1
@@ -46,6 +47,7 @@ set opamp_sizes {
     msi1    pfet_01v8      0.42  0.5  1   1
     mcpp    pfet_01v8      0.42  0.5  1   1
     mcpn    pfet_01v8      0.42  0.5  1   1
+    mcfp    pfet_01v8      0.42  0.5  1   1
 }
 
 # CMFB sizes, in the same form
@@ -741,13 +743,13 @@ rect m1 [expr {$x - 0.3}] $vss_rail [expr {$x + 0.3}] -104.5
 set pair {min1_1 min2_1 min2_2 min1_2 min1_3 min2_3 min2_4 min1_4 min1_5 min2_5 min2_6 min1_6 min1_7 min2_7 min2_8 min1_8}
 set pair_left [centred p 30.0 1.2 $pair]
 row p 30.0 [expr {$pair_left - 2.0 - [span 1.2 {msi1 mcpp mop mfp1}]}] 1.2 {msi1 mcpp mop mfp1}
-row p 30.0 [expr {[right min1_8] + 2.0}] 1.2 {mopn mcpn}
+row p 30.0 [expr {[right min1_8] + 2.0}] 1.2 {mopn mcpn mcfp}
 row p 30.0 $op_left 1.2 {msd2 msd3}
 row p 34.5 $op_left 1.2 {msd5 msd4}
 centred p 90.0 1.4 {mtp mcb1 mpb2_1 mtail mpb2_2 mfn3 mtn}
 centred p 62.0 11.13 {mflpp mfp2 mflpn}
 centred n -2.0 1.2 {mcop mcgp mon mflnp mfn2 mfn1 mflnn monn mcgn mcon}
-row n -2.0 [expr {[right mcon] + 2.2}] 1.2 {msi2}
+row n -2.0 [expr {[right mcon] + 2.2}] 1.2 {msi2 mcfn}
 centred n -22.0 1.2 {mkp mcp mcb2 mcb3 mcn mkn}
 centred n -44.0 1.2 {mfp3 msp mib msn mpb1}
 row n -44.0 [expr {[right mpb1] + 2.0}] 1.2 {msd1}
@@ -779,23 +781,23 @@ set vfn_x [expr {$right_cap_x + 18.0}]
 set vdd_x [expr {$right_cap_x + 19.5}]
 set vss_x [expr {$right_cap_x + 21.0}]
 supply p 98.5 [left mtp] $row1_right 90.0
-supply p 49.4 $op_left [right mcpn] 30.0
+supply p 49.4 $op_left [right mcfp] 30.0
 
 # The input pair is tall enough that its lower p-diffusion is more than 15 um from the tap
 # above (LU.3), so the row gets a second tap under its gate lines.
-tap n $op_left 28.215 [right mcpn] 28.385
-rect nwell [expr {$op_left - 1.0}] 27.9 [expr {[right mcpn] + 1.0}] 29.5
-strap $op_left 28.3 [right mcpn]
-supply n -10.0 [left mcop] [right msi2]
+tap n $op_left 28.215 [right mcfp] 28.385
+rect nwell [expr {$op_left - 1.0}] 27.9 [expr {[right mcfp] + 1.0}] 29.5
+strap $op_left 28.3 [right mcfp]
+supply n -10.0 [left mcop] [right mcfn]
 supply n -32.0 [expr {[left mkp] - 3.5}] [right mkn]
 supply n -56.0 [expr {[left mfp3] - 3.4}] [right msd1]
 foreach inst {mtp mcb1 mpb2_1 mtail mpb2_2 mfn3 mtn} {
     tie $inst 98.5
 }
-foreach inst {msd5 msi1 mcpp mop mfp1 mopn mcpn} {
+foreach inst {msd5 msi1 mcpp mop mfp1 mopn mcpn mcfp} {
     tie $inst 49.4
 }
-foreach inst {mcop mcgp mon mfn1 monn mcgn mcon msi2} {
+foreach inst {mcop mcgp mon mfn1 monn mcgn mcon msi2 mcfn} {
     tie $inst -10.0
 }
 tie mcb3 -32.0
@@ -964,10 +966,10 @@ lane $cmc_x -16.0 -86.5
 track -86.5 $cmc_x [lindex [at cma1_1 b] 0]
 run 84.0 [list [at mfn3 b]] $vfn_x
 lane $vfn_x 84.0 8.0
-run 8.0 [list [at mflnp g] [at mfn2 b] [at mflnn g]] $vfn_x
+run 8.0 [list [at mflnp g] [at mfn2 b] [at mflnn g] [shifted mcfn b 0.5]] $vfn_x
 run -37.0 [list [at mfp3 b]] $vfp_x
 lane $vfp_x -37.0 57.0
-run 57.0 [list [at mflpp g] [at mfp2 b] [at mflpn g]] $vfp_x
+run 57.0 [list [at mflpp g] [at mfp2 b] [at mflpn g] [shifted mcfp b 0.5]] $vfp_x
 drop [shifted mfp1 b [expr {$fpa_x - [lindex [at mfp1 b] 0]}]] 83.0
 run 83.0 [list [at mfp2 a 0]] $fpa_x
 stack 1 3 $pbias_x [lindex [at mtn g] 1]
@@ -979,18 +981,18 @@ rect m3 [expr {$ibop_x - 0.2}] -110.0 [expr {$ibop_x + 0.2}] [lindex [at mfp3 g]
 
 # sleep and wake
 set sleep_x [expr {[right msd1] + 1.1}]
-run 6.0 [list [at mcop g] [at mcgp g] [at mcgn g] [at mcon g] [at msi2 g] [at msi1 g] [at msd2 a]] $sleep_x
+run 6.0 [list [at mcop g] [at mcgp g] [at mcgn g] [at mcon g] [at msi2 g] [at mcfn g] [at msi1 g] [at msd2 a]] $sleep_x
 lane $sleep_x 6.0 -38.0
 run -38.0 [list [at msd1 b]] $sleep_x
-run 5.0 [list [at mcpp g] [at mcpn g] [shifted msi1 b 0.5] [shifted msi2 b 0.5]]
+run 5.0 [list [at mcpp g] [at mcpn g] [at mcfp g] [shifted msi1 b 0.5] [shifted msi2 b 0.5]]
 
 # supplies to the lines at the right, and the substrate ring of the quads to VSS
-foreach {y x} [list 98.5 $row1_right  49.4 [right mcpn]  28.3 [right mcpn]  -73.0 [right cmb1_2]] {
+foreach {y x} [list 98.5 $row1_right  49.4 [right mcfp]  28.3 [right mcfp]  -73.0 [right cmb1_2]] {
     rect m1 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$vdd_x + 0.3}] [expr {$y + 0.2}]
     via v1 $vdd_x $y
 }
 rect m2 [expr {$vdd_x - 0.3}] -73.0 [expr {$vdd_x + 0.3}] 98.5
-foreach {y x} [list -10.0 [right msi2]  -32.0 [right mkn]  -56.0 [right msd1]  -102.0 [right cmdc]] {
+foreach {y x} [list -10.0 [right mcfn]  -32.0 [right mkn]  -56.0 [right msd1]  -102.0 [right cmdc]] {
     rect m1 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$vss_x + 0.3}] [expr {$y + 0.2}]
     via v1 $vss_x $y
 }
