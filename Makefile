@@ -28,15 +28,16 @@ logic-bench: $(BUILD)/rtl/logic_tb.vvp
 	vvp -n $<
 
 # calibration at typical, then the code and corner it found
-cal: setup rtl
-	signoff sim $(CONFIG) cal --corner tt | tee $(BUILD)/cal.log
+cal: setup rtl layout
+	signoff sim $(CONFIG) cal --corner tt --samples 0 | tee $(BUILD)/cal.log
 	@grep -h -E '^(code|corner_khz|cycles) = ' $(BUILD)/signoff/pontune.sim.cal/spec/cal/tt/command.log
 
-sim: setup rtl
-	signoff sim $(CONFIG) $(BENCHES) logic --corner tt
+sim: setup rtl layout
+	signoff sim $(CONFIG) $(BENCHES) logic --corner tt --samples 0
 
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/integrator1.toml
 
 tables:
 	$(PYTHON) tools/tables.py $(BUILD)/signoff/pontune/report.json README.md

@@ -1,6 +1,7 @@
 """Distortion bench: trim search by ac, then a 20 kHz tone set to 400 mVpp differential at the output."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -19,11 +20,13 @@ TRIES = 3
 
 def main():
     folder = Path(deck.environment()["dir"])
+    # A corner may set input_cm_offset to move the input common mode off VCM (its range is +-50 mV).
+    offset = float(os.environ.get("SIGNOFF_INPUT_CM_OFFSET", "0"))
     code, corner = deck.nearest_code()
     frequency, gain = measure.read_columns(folder / f"search_{code}.txt", 2)
     source_peak = OUTPUT_PEAK / float(np.interp(math.log10(TONE), np.log10(frequency), gain))
     for attempt in range(TRIES):
-        text = deck.compose("thd_tran.cir", levels=deck.LEVELS[:-1], params=deck.bits(code) | {"amp": f"{source_peak:.6g}"})
+        text = deck.compose("thd_tran.cir", levels=deck.LEVELS[:-1], params=deck.bits(code) | {"amp": f"{source_peak:.6g}", "cm_offset": f"{offset:g}"})
         deck.run(f"thd_tran{attempt}", text.replace("thd_tran.txt", f"thd_tran{attempt}.txt"))
         time, value = measure.read_columns(folder / f"thd_tran{attempt}.txt", 2)
         amplitudes = measure.harmonics(time, value, TONE, PERIODS)
@@ -33,6 +36,7 @@ def main():
         source_peak *= OUTPUT_PEAK / amplitudes[0]
     if amplitudes[0] < 0.99 * OUTPUT_PEAK:
         raise deck.BenchError(f"the output fundamental stayed at {2 * amplitudes[0] * 1e3:.1f} mVpp, more than 1% below 400")
+    print(f"input_cm_offset_mv = {1e3 * offset:.1f}")
     print(f"code = {code}")
     print(f"corner_khz = {corner:.3f}")
     print(f"output_mvpp = {2e3 * amplitudes[0]:.2f}")

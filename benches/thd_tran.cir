@@ -6,8 +6,8 @@ bref 0 IREF I = 10e-6*(temper+273.15)/300.15
 rref IREF 0 10meg
 cref IREF 0 1p
 
-* differential tone at the IP's own common mode, 1 kOhm a side
-evcm CMREF 0 VCM 0 1
+* differential tone at the IP's own common mode plus cm_offset, 1 kOhm a side
+evcm CMREF 0 vol='v(VCM)+cm_offset'
 vinp SRCP CMREF sin(0 {amp/2} 20k)
 vinn SRCN CMREF sin(0 {-amp/2} 20k)
 rinp SRCP INP 1k

@@ -59,11 +59,22 @@ From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 00:04 UT
 ## Calibration
 
 Calibration runs after the release of RST_N and on each rising edge of RECAL seen while idle.
-The logic wakes the master, the comparator and the 2 mA ladder, then finds the 6-bit code from
-the MSB down. In each trial the master integrates Va through its quad for exactly one clock
-period, and the StrongARM compares the result with Vb on the falling edge of the hold cycle. The
-bit is cleared when Vo > Vb, since G/C is then too high. The ratio Vb/Va (1.2162) includes a
-correction found at typical for the master's own error against the filter.
+The logic wakes the master, the comparator and the 3 mA reference ladder, then finds the 6-bit
+code from the MSB down. In each trial the master integrates Va through its quad for exactly one
+clock period, and the StrongARM compares the result with Vb on the falling edge of the hold
+cycle. The bit is cleared when Vo > Vb, since G/C is then too high.
+
+The ladder's ratio comes from the design equation alone: Vb/Va = 2 pi 200 kHz x 1 us x
+sqrt(1.02) = 1.2691, where the last factor is half a code step. The search keeps a code only
+while Vo stays below Vb, so it lands between one step under the threshold and the threshold
+itself; the half step centres that span on 200 kHz. The unit counts give 1.2697.
+
+For the master to stand for the filter, three things are held equal between them. The ladder's
+common mode is regulated onto VCM, so the master's quad sits where the filter's quads sit. The
+master parks and resets on the ladder's midpoint, so its charge never reaches VCM. And the
+filter's integrating capacitors have lead resistors that cancel the op-amps' phase lag, which
+the master cannot see because it compares Vo after the integration has settled.
+benches/blocks/master_error.py splits what is left into its causes at any corner.
 
 | phase | cycles |
 |---|---|
@@ -93,17 +104,18 @@ make test
 ```
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-ngspice 45 (with d_cosim and Icarus support), Icarus Verilog and the SKY130 kit under
-`$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A run that ends
-SIGNOFF OPEN has every failure on the list in signoff/pending.
+ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Magic and KLayout (for the drawn
+core) and the SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS
+is signed off. A run that ends SIGNOFF OPEN has every failure on the list in signoff/pending.
 
 | target | what it does |
 |---|---|
 | `make cal` | calibration bench at typical, then the code and corner |
 | `make sim` | every bench at typical through `signoff sim` |
-| `make signoff` | the whole `signoff run` on signoff/pontune.toml |
+| `make signoff` | the whole `signoff run` on signoff/pontune.toml, then on signoff/integrator1.toml |
 | `make tables` | rewrites the table above from the last whole run |
 | `make test` | pytest on the measurement code |
+| `make layout` | GDS of the drawn core under build/gds and its picture in doc/ |
 | `make logic-bench` | the self-checking testbench of the calibration logic |
 
 ## Pins
@@ -126,10 +138,11 @@ SIGNOFF OPEN has every failure on the list in signoff/pending.
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file, from the quad up to the top level pontune |
+| layout/ | the script that draws integrator 1, and the one that pictures it |
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | benches/ | the sign-off benches (ngspice decks and the scripts that run them), block benches in benches/blocks/ |
 | model/ | measurement code used by the benches |
 | tools/ | generators of the tap string and the selector tree, and the table writer |
-| signoff/ | the configuration, the copied limits and the pending list |
-| tests/ | pytest cases |
+| signoff/ | the configurations of the whole circuit (pontune.toml) and of the drawn core (integrator1.toml), the copied limits and the pending list |
+| tests/ | pytest cases, and the planted faults in tests/faults/ |
 | doc/ | design review table and design notes |
