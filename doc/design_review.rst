@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build. The table below keeps each
-finding, how serious it was, what was changed, and the run that answers it. Figures are from the
-schematic (no layout is drawn yet) at the typical corner unless the run names another; each names
-the bench that made it. "Not run yet" says why.
+The plan was reviewed twice before and during the first build, and the landed circuit once
+more. The tables keep each finding, how serious it was, what was changed, and the run that
+answers it. Each figure names the bench that made it and whether it comes from the schematic or
+from integrator 1 drawn and extracted; the corner is typical unless the run names another.
+"Not run yet" says why. The first two tables keep the figures of their own time, and the rows
+that later work answers say so at their end.
 
 First review
 ------------
@@ -41,6 +43,8 @@ First review
      - Each quad device is two 300 um2 halves in series (600 um2).
      - ``trim_mismatch`` (5 fixed-seed samples a corner): 190.2 to 214.5 kHz, open. The model's
        200-instance trim-yield run is not run yet, because the model is not built.
+       Later: see the third review's rows on the master's error and the comparator; the
+       trim_mismatch figure of the last whole run stands in the README's table.
    * - R4
      - With a constant IREF the code map is off-centre and misses the range rows.
      - high
@@ -49,12 +53,17 @@ First review
        362.6 kHz over the three corners; the cal bench trims to code 36 at tt, 34 at slow_cold
        and 40 at fast_hot. The crossing runs (ss, 125 C, R low, C high; ff, -40 C,
        R high, C low) are not run yet.
+       Later: the crossings were run (third review, crossings): the trimmed corner is 199.2
+       to 203.2 kHz at ss with R and C low, ff with R and C high, ff at 1.62 V and 125 C, and
+       tt at 1.62 and 1.98 V, codes 35 to 45.
    * - R5
      - The input quad leaves triode at the top of the input common mode at ss, -40 C, 1.62 V.
      - medium
      - Vov of the VC2 device held at 0.27 V or more; the bias makes it from a flat node.
      - THD bench at 400 mVpp: -59.8 dB at tt and fast_hot, -55.9 dB at slow_cold. A slow_cold
        run with the input common mode at VCM + 50 mV is not run yet.
+       Later: THD at slow_cold with the input common mode at VCM + 50 mV is -59.2 dB; at
+       VCM - 50 mV it is -53.3 dB, which misses (third review, crossings).
    * - R6
      - Standard-VT stacks do not fit at 1.62 V and -40 C.
      - high
@@ -70,6 +79,9 @@ First review
      - benches/blocks/selector_tb.sp, code 0 to 63 to 0.1%: 2.42 us at tt, 2.63 us at ss,
        -40 C, 1.98 V, R high and 2.58 us at slow_cold (63 to 0: 1.36, 1.41 and 1.42 us). A
        search step is at most half of that step. Cal bench, tt: 30 cycles.
+       Later: master_error.py shows selector M settled within 0.2 mV at tt and 0.9 mV at
+       fast_hot after a 16-code step; the larger offsets seen first came from VCM disturbed by
+       the master, not from the selector (third review).
    * - R8
      - The noise budget left out the quads' own channel noise (r times a resistor's).
      - high
@@ -133,3 +145,107 @@ Second review
        two clock cycles; an edge during a calibration is dropped.
      - ``logic_bench``: the testbench holds RECAL high for 40 cycles past a run and counts one
        run, and sends an edge during a calibration and counts one run.
+
+Third review
+------------
+
+The landed circuit trimmed to 191.6 kHz at fast_hot and 206.2 kHz at slow_cold, and its corner
+moved about 5% across the supply range. This review worked the master's error into its causes
+with benches/blocks/master_error.py (schematic), which runs one master trial on the whole core
+and makes one part ideal at a time, and compares the filter's corner with G / (2 pi C) of the
+same quads. Unless a row says otherwise, its figures come from that bench or from the cal bench
+on the schematic; the whole-run figures are in the README's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - T1
+     - Supply-dependent trim: the ladder's common mode is a fixed fraction of VDD (262 mV at
+       slow_cold, 336 mV at fast_hot), VCM is flat at 0.30 V, and each integration stepped the
+       master quad's common mode. The master's Vo moved by 0.1 to 0.15% for each millivolt.
+     - high
+     - A differential-difference pair regulates the ladder's midpoint onto VCM through its
+       bottom device; the ladder wakes from VSS; the master resets and parks on that midpoint
+       (VMID) instead of VCM.
+     - ladder_tb.sp: common mode within 0.4 mV of VCM at tt, ss and ff, 1.62 and 1.98 V.
+       master_error.py: ladder share -7.8% (slow_cold) and +4.1% (fast_hot) before, under 0.4%
+       after at every case. Cal bench: 202.3 kHz at 1.62 V and 200.3 kHz at 1.98 V (tt).
+   * - T2
+     - The master's error budget: Vo read 5.3 to 16.5% below Va G T / C, and the terms did not
+       follow the filter's. The largest were the op-amp's finite gain-bandwidth (-3 to -8%),
+       the ladder's common mode, VCM pushed by the master's own charge at wake (VCM reached
+       0.50 V at slow_cold), the quad's lower G at Va = 0.1 V (-0.5 to -0.8%) and the ladder's
+       source resistance (-0.3 to -0.7%).
+     - high
+     - Vb/Va from the design equation alone (1.2691, built 1.2697); VMID for the master; lead
+       resistors in series with the filter's integrating capacitors, sized Rz C = (1 + Cvg/C)
+       / wt, which cancel the phase lag that raises the filter's Q while the master compares
+       only after it has settled.
+     - master_error.py, tracked corner against the design's 202.1 kHz: 206.6 to 208.0 kHz
+       before the lead resistors, 202.2 (slow_cold), 203.3 (tt), 203.4 (tt, 1.98 V) and 205.1
+       kHz (fast_hot) after. Cal bench: 201.1 kHz (tt), 198.2 (slow_cold), 203.1 (fast_hot).
+       The remaining spread, largest at fast_hot, is the master's op-amp error against
+       integrator 2's together with the quad's G at Va; it is not fitted away.
+   * - T3
+     - Comparator offset of 1 to 5 mV in some mismatch samples, against a threshold near
+       0.12 V since Va is now 0.1 V.
+     - high
+     - See the comparator row of the README's table and signoff/pending.
+     - 30-sample comparator bench: see the comparator's design note.
+   * - T4
+     - Differential phase margin of 44.6 to 46.5 deg in the master's auto-zero phase.
+     - high
+     - The op-amp's Miller capacitors have series resistors whose zero holds the margin with
+       beta near 1.
+     - stab.sp on the core itself, tt: auto-zero loop 72.4 deg, integrating master 88.0,
+       integrator 1 87.6, integrator 2 79.4; every corner in the whole run.
+   * - T5
+     - Output noise of 182 to 206 uVrms at 125 C against 150; the op-amps gave 78% of it.
+     - high
+     - Op-amp input pair at 60 uA and 600 um2, folding and CMC sinks degenerated in
+       res_high_po, cascode bias by a diode (8.7 nV/rtHz, flicker corner 7 kHz).
+     - Noise bench at 125 C, schematic op-amp: 119 (tt), 112 (slow_cold), 130 uVrms
+       (fast_hot); the whole run's figures are in the README's table.
+   * - T6
+     - The stability bench typed out its own copy of the master, which had drifted (a 4 um
+       input switch where the cell has 60 um), fed ideal 10 uA bias and invented 2 pF bottom
+       plates, and named the kit by its path.
+     - medium
+     - Each op-amp's outputs (DRV) and its loads (OUT) are separate pins joined at the top
+       level, and stab.sp instantiates pontune_core with the breaks there. Only DC-only
+       inductors, switched by the phase, reach into the master for the integrating phase's
+       operating point.
+     - stab.sp at tt: every loop of the filter and the master, on the bias block's own
+       currents; integrator1's bench is the same deck, judged on its loop, on the extracted
+       layout.
+   * - T7
+     - Calibration on RECAL after the master has slept was never run.
+     - high
+     - The cal bench runs a second calibration on RECAL and prints both codes; own row
+       recal_repeat, at most one code apart. It found that the master's op-amp slept with its
+       outputs at VDD after being awake (the floating class-AB bias kept its charge), so the
+       RECAL calibration gave code 63 at slow_cold. Two sleep clamps now hold that bias off.
+     - Cal bench: both calibrations give the same code at tt, slow_cold, fast_hot and at the
+       five crossings below.
+   * - T8
+     - Crossings of the specification's ranges and the input common-mode range were not run.
+     - medium
+     - Run once, outside CI, through a scratch copy of the configuration with the crossings as
+       corners (nothing committed). The THD miss at VCM - 50 mV stays as own row thd_input_cm,
+       pending.
+     - Cal (trimmed corner, code, RECAL code): ss R/C low 203.1 kHz (35, 35); ff R/C high
+       199.2 kHz (42, 42); ff 1.62 V 125 C 203.2 kHz (45, 45); tt 1.62 V 202.3 kHz (38, 38);
+       tt 1.98 V 200.3 kHz (36, 36). Range at ff 1.62 V 125 C: 85.2 to 284.9 kHz; at ss R/C
+       low: 101.8 to 349.5 kHz. Stab: pm_dm 58.8 deg (ff 1.62 V 125 C), 57.7 (ff R/C high),
+       72.9 (tt 1.62 V), 71.7 (tt 1.98 V); at ss R/C low the filter loops and the integrating
+       master have 70.5 deg or more, but the reset phase's DC operating point lands in the
+       master's dead state (its op-amp with outputs at VDD), which the transient benches never
+       reach, so that one loop was not measured there. THD at slow_cold: -59.2 dB at VCM +
+       50 mV, -53.3 dB at VCM - 50 mV (limit -54), where integrator 1's output carries -45 dB
+       of third harmonic while the input is clean (-69.7 dB).
