@@ -40,7 +40,7 @@ signoff: setup rtl layout
 	signoff run signoff/integrator1.toml
 
 tables:
-	$(PYTHON) tools/tables.py $(BUILD)/signoff/pontune/report.json README.md
+	$(PYTHON) tools/tables.py README.md $(BUILD)/signoff/pontune/report.json $(BUILD)/signoff/integrator1/report.json
 
 test: setup
 	$(PYTHON) -m pytest -q tests

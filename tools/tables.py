@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Rewrite the README's table of results from the last whole signoff run.
+"""Rewrite the README's tables of results from the last whole signoff runs.
 
-The run is named by the commit of the checkout it ran in, after checking that every input which
-signoff recorded for it is unchanged there.
+Each run is named by the commit of the checkout it ran in, after checking that every input which
+signoff recorded for it is unchanged there. The configuration of a report is the one of its run's
+name, build/signoff/NAME/report.json coming from signoff/NAME.toml.
 
-usage: tools/tables.py build/signoff/pontune/report.json README.md
+usage: tools/tables.py README.md build/signoff/pontune/report.json [build/signoff/integrator1/report.json ...]
 """
 
 import datetime
@@ -17,31 +18,36 @@ from pathlib import Path
 
 START = "<!-- results table: written by tools/tables.py from the last whole signoff run -->"
 END = "<!-- end of results table -->"
-CONFIG = Path("signoff/pontune.toml")
 PENDING = Path("signoff/pending")
+SOURCES = {
+    "pontune": "Every analog figure comes from the schematic netlists but for integrator 1, which is "
+               "simulated from its extracted layout, and the logic rows from the RTL in Icarus.",
+    "integrator1": "Integrator 1 is simulated from its extracted layout, the blocks around it from their "
+                   "schematics.",
+}
 
 
-def row_names():
+def row_names(config):
     """{the text that signoff's table shows for a [[spec]] row (its about, else its name): the row's name}."""
-    own = tomllib.loads(CONFIG.read_text())
+    own = tomllib.loads(config.read_text())
     included = tomllib.loads(Path(own["include"]).read_text())
     return {row.get("about") or row["name"]: row["name"] for row in included.get("spec", []) + own.get("spec", [])}
 
 
-def pending_rows():
+def pending_rows(name):
     keys = [line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    return {key.split(":", 2)[2] for key in keys if key.startswith("pontune:spec:")}
+    return {key.split(":", 2)[2] for key in keys if key.startswith(f"{name}:spec:")}
 
 
-def table(report_path):
+def table(report_path, name):
     report = json.loads(report_path.read_text())
     if report.get("not_run") or report.get("verdict") == "PARTIAL":
         sys.exit(f"{report_path} is from a partial run; the table needs a whole signoff run")
     lines = (report_path.parent / "spec" / "table.md").read_text().strip().splitlines()[2:]
-    names = row_names()
+    names = row_names(Path(f"signoff/{name}.toml"))
     if len(lines) != len(names):
         sys.exit(f"table.md has {len(lines)} rows and the configuration {len(names)}")
-    open_rows = pending_rows()
+    open_rows = pending_rows(name)
     out = ["| row | limit | worst | unit | where | least | greatest | status |", "|---|---|---|---|---|---|---|---|"]
     for line in lines:
         cells = [cell.strip() for cell in line.strip("|").split(" | ")]
@@ -53,32 +59,39 @@ def table(report_path):
     return report["verdict"], "\n".join(out)
 
 
-def main(argv):
-    if len(argv) != 2:
-        sys.exit(__doc__.strip())
-    report_path, readme = Path(argv[0]), Path(argv[1])
+def section(report_path):
+    """The heading sentence and table of one run, after checking that its inputs are this commit's."""
+    name = report_path.parent.name
     if not report_path.is_file():
         sys.exit(f"{report_path} does not exist: run make signoff first")
-    verdict, rows = table(report_path)
+    verdict, rows = table(report_path, name)
     # The run is named by the commit of its checkout, which only holds if no input changed since.
     root = report_path.resolve().parents[3]
-    for name, digest in json.loads(report_path.read_text())["inputs"].items():
-        source = root / name
+    for source_name, digest in json.loads(report_path.read_text())["inputs"].items():
+        source = root / source_name
         if not source.is_file() or hashlib.sha256(source.read_bytes()).hexdigest() != digest:
-            sys.exit(f"{name} changed after the run of {report_path}, so the run is not of this commit")
+            sys.exit(f"{source_name} changed after the run of {report_path}, so the run is not of this commit")
     stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
-    head = (f"From the whole `signoff run signoff/pontune.toml` that ended {stamp} UTC on commit {commit}, "
-            f"verdict SIGNOFF {verdict}. Every analog figure comes from the schematic netlists, since no block is "
-            "drawn yet, and the logic rows from the RTL in Icarus. A row marked pending is open, with its "
+    head = (f"From the whole `signoff run signoff/{name}.toml` that ended {stamp} UTC on commit {commit}, "
+            f"verdict SIGNOFF {verdict}. {SOURCES.get(name, '')} A row marked pending is open, with its "
             "reason and best figure in signoff/pending.")
+    return f"{head}\n\n{rows}", len(rows.splitlines()) - 2
+
+
+def main(argv):
+    if len(argv) < 2:
+        sys.exit(__doc__.strip())
+    readme = Path(argv[0])
+    sections = [section(Path(path)) for path in argv[1:]]
     text = readme.read_text()
     if START not in text or END not in text:
         sys.exit(f"{readme} has no results markers")
     before, rest = text.split(START, 1)
     _, after = rest.split(END, 1)
-    readme.write_text(f"{before}{START}\n{head}\n\n{rows}\n{END}{after}")
-    print(f"{readme}: table of {len(rows.splitlines()) - 2} rows from {report_path}")
+    body = "\n\n".join(part for part, _ in sections)
+    readme.write_text(f"{before}{START}\n{body}\n{END}{after}")
+    print(f"{readme}: tables of {', '.join(str(count) for _, count in sections)} rows")
 
 
 if __name__ == "__main__":
