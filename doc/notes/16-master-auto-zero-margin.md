@@ -4,4 +4,4 @@
 
 **Fix.** The auto-zero switches are 20 um, which gives 46.5 deg at tt. That is still short of 55 deg, so the row stays open; extra compensation during reset or isolating the comparator in reset is the next step.
 
-Later, the op-amp's Miller capacitors got series resistors whose zero lifted this loop to 72 deg at tt (see the note on the op-amp's input gm and margin).
+Later, the op-amp's Miller capacitors got series resistors whose zero lifted this loop to 72 deg at tt (see "Phase margin lost with the doubled input pair").

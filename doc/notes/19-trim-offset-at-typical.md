@@ -4,4 +4,4 @@
 
 **Fix.** The ladder ratio is the fixed correction found at typical: Vb/Va = 1.2162 (tools/ladder.py). The causes of the 4.5% are not separated yet, so how the correction holds over corners is shown only by the trim row.
 
-Later, this fitted ratio was dropped. Vb/Va now comes from the design equation alone, and the master and filter were made to agree instead (see the notes on the ladder's common mode, the master's charge into VCM and the op-amp errors of filter and master).
+Later, this fitted ratio was dropped. Vb/Va now comes from the design equation alone, and the master and filter were made to agree instead (see "Ladder common mode followed the supply", "Master dumped its charge into VCM at wake" and "Filter and master saw different op-amp errors").
