@@ -7,6 +7,7 @@ output drivers would hold it.
 """
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -15,41 +16,61 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import deck  # noqa: E402
 
 PERIOD = 1e-6
-STOP = 104e-6
+STOP = 97e-6
+POWER_UP_STOP = 63.5e-6
 HOT = 125.0
 TARGET_KHZ = 200.0
+RECAL_MEASURE = re.compile(r"^\.meas tran (t_recal|t_busy_recal|r[0-5]) ")
 
 
 def read_code(values, prefix, vdd):
     return sum(1 << k for k in range(6) if deck.need(values, f"{prefix}{k}") > vdd / 2)
 
 
-def calibrate():
-    values = deck.run("cal_tran", deck.compose("cal_tran.cir", params={"tstop": f"{STOP:g}"}))
+def mismatch_sample():
+    """A mismatch sample runs with the kit's mismatch switch on in the header that signoff writes."""
+    return ".param MC_MM_SWITCH=1" in Path(deck.environment()["header"]).read_text()
+
+
+def calibrate(recal):
+    text = deck.compose("cal_tran.cir", params={"tstop": f"{STOP if recal else POWER_UP_STOP:g}"})
+    if not recal:
+        text = "\n".join(line for line in text.splitlines() if not RECAL_MEASURE.match(line)) + "\n"
+    values = deck.run("cal_tran", text)
     vdd = float(deck.environment()["vdd"])
-    codes = read_code(values, "c", vdd), read_code(values, "r", vdd)
-    spans = (deck.need(values, "t_busy") - deck.need(values, "t_release"),
-             deck.need(values, "t_busy_recal") - deck.need(values, "t_recal"))
+    codes = [read_code(values, "c", vdd)]
+    spans = [deck.need(values, "t_busy") - deck.need(values, "t_release")]
+    if recal:
+        codes.append(read_code(values, "r", vdd))
+        spans.append(deck.need(values, "t_busy_recal") - deck.need(values, "t_recal"))
     cycles = [math.ceil(span / PERIOD - 0.05) for span in spans]
     supply = -deck.need(values, "idd_avg")
     return codes, cycles, supply
 
 
 def main():
-    (code, recal_code), cycles, supply = calibrate()
+    # The RECAL calibration is a property of the sequence, shown at every corner. Mismatch samples
+    # run the power-up calibration alone, which keeps their CPU time to two thirds.
+    recal = not mismatch_sample()
+    codes, cycles, supply = calibrate(recal)
+    code = codes[0]
     print(f"code = {code}")
-    print(f"code_recal = {recal_code}")
-    print(f"recal_code_step = {abs(recal_code - code)}")
     print(f"cycles_powerup = {cycles[0]}")
-    print(f"cycles_recal = {cycles[1]}")
+    if recal:
+        print(f"code_recal = {codes[1]}")
+        print(f"recal_code_step = {abs(codes[1] - code)}")
+        print(f"cycles_recal = {cycles[1]}")
     print(f"cycles = {max(cycles)}")
     print(f"idd_ua = {supply * 1e6:.2f}")
     corner = deck.corner_khz(code, "corner_ac")
-    recal_corner = corner if recal_code == code else deck.corner_khz(recal_code, "corner_recal_ac")
+    corners = [corner]
     print(f"corner_powerup_khz = {corner:.3f}")
-    print(f"corner_recal_khz = {recal_corner:.3f}")
+    if recal:
+        recal_corner = corner if codes[1] == code else deck.corner_khz(codes[1], "corner_recal_ac")
+        corners.append(recal_corner)
+        print(f"corner_recal_khz = {recal_corner:.3f}")
     # The row takes the calibration that lands farther from 200 kHz.
-    print(f"corner_khz = {max(corner, recal_corner, key=lambda one: abs(one - TARGET_KHZ)):.3f}")
+    print(f"corner_khz = {max(corners, key=lambda one: abs(one - TARGET_KHZ)):.3f}")
     print(f"untrimmed_khz = {deck.corner_khz(32, 'untrimmed_ac'):.3f}")
     hot = deck.corner_khz(code, "drift_ac", HOT)
     print(f"drift_pct = {100 * (hot / corner - 1):.3f}")

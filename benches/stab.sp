@@ -99,6 +99,10 @@ repeat 4
   set on = $outn[$&k]
   if k = 4
     alter vphase dc = 1
+    * The master in reset also has a DC solution with its op-amp dead (outputs at VDD, inputs
+    * too high for the pair), which Newton's method can find. Its operating point is taken
+    * instead from 20 us of transient from rest, as the circuit reaches it after wake.
+    optran 0 0 0 100n 20u 0
   end
   foreach angle 180 0
     if $angle = 180

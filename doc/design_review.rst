@@ -193,11 +193,17 @@ on the schematic; the whole-run figures are in the README's table.
        The remaining spread, largest at fast_hot, is the master's op-amp error against
        integrator 2's together with the quad's G at Va; it is not fitted away.
    * - T3
-     - Comparator offset of 1 to 5 mV in some mismatch samples, against a threshold near
-       0.12 V since Va is now 0.1 V.
+     - Comparator offset of 1 to 5 mV in some mismatch samples (sigma about 2.2 mV over ten
+       seeds), against a threshold near 0.25 V then and 0.13 V now that Va is 0.1 V.
      - high
-     - See the comparator row of the README's table and signoff/pending.
-     - 30-sample comparator bench: see the comparator's design note.
+     - A preamplifier with offset storage ahead of an NMOS StrongARM, all powered only while
+       the strobe is high: for 130 ns the 2 pF plates sit on the Vb taps while each
+       preamplifier gate is tied to its drain, then the plates move to the master output and
+       the latch fires on about 19 times the difference.
+     - benches/blocks/strongarm_offset.sp, ten-decision search: sigma 0.18 mV over 30 samples
+       at tt, 0.22 mV (slow_cold) and 0.28 mV (fast_hot) over 10 samples each; decision 154
+       to 243 ns after the strobe at 1 mV overdrive. strongarm_tb.sp: no wrong decision at
+       +-0.5 mV at any of the three corners, with the REF common mode at 0.26 and 0.34 V too.
    * - T4
      - Differential phase margin of 44.6 to 46.5 deg in the master's auto-zero phase.
      - high

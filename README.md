@@ -76,6 +76,12 @@ filter's integrating capacitors have lead resistors that cancel the op-amps' pha
 the master cannot see because it compares Vo after the integration has settled.
 benches/blocks/master_error.py splits what is left into its causes at any corner.
 
+The comparator draws current only while its strobe is high. For the first 130 ns it stores the
+offset of its preamplifier on 2 pF plates that sit on the Vb taps, then the plates move to the
+master output and the latch fires 45 ns later. The decision is valid 155 to 245 ns after the
+strobe rises, and the input-referred offset has a sigma of 0.18 mV over 30 samples at tt
+(benches/blocks/strongarm_offset.sp, schematic), about 0.14% of Vb.
+
 | phase | cycles |
 |---|---|
 | RST_N or RECAL synchroniser | 2 |
