@@ -22,8 +22,8 @@ PENDING = Path("signoff/pending")
 SOURCES = {
     "pontune": "Every analog figure comes from the schematic netlists but for integrator 1, which is "
                "simulated from its extracted layout, and the logic rows from the RTL in Icarus.",
-    "integrator1": "Integrator 1 is simulated from its extracted layout, the blocks around it from their "
-                   "schematics.",
+    "integrator1": "Integrator 1 is simulated from its extracted layout, with sources and passive loads "
+                   "standing for its neighbours.",
 }
 
 
