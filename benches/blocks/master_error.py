@@ -12,6 +12,7 @@ ideal parts exist only in the copies of the cells that this script writes into i
 
 import concurrent.futures
 import math
+import os
 import re
 import subprocess
 import sys
@@ -22,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
 
-KIT = Path("/opt/pdk/sky130A/libs.tech/combined")
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 OUT = ROOT / "build" / "master_error"
 PERIOD = 1e-6
 TARGET = 200e3
