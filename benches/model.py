@@ -1,0 +1,53 @@
+"""Model bench: block runs, the model fitted to them, and the transistors' own trim search beside it."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import deck  # noqa: E402
+from model import fit  # noqa: E402
+from model import pontune as model  # noqa: E402
+
+
+def main():
+    settings = deck.environment()
+    folder = Path(settings["dir"])
+
+    # block runs and the fit
+    printed = deck.run("model_blocks", deck.compose("model_blocks.cir", levels=[]))
+    parameters = fit.parameters(folder, printed, settings["corner"])
+    parameters.save(folder / "model_parameters.json", f"fitted by benches/model.py at {settings['corner']}")
+
+    # the model's trim
+    model_code = model.trim(parameters)
+    model_corner = model.corner_hz(parameters, model_code) / 1e3
+
+    # the transistors' trim: master and comparator with the logic, then the filter's ac
+    from benches import model_search
+    transistor_code, trials = model_search.search()
+    transistor_corner = deck.corner_khz(transistor_code, "transistor_ac")
+
+    print(f"model_code = {model_code}")
+    print(f"model_corner_khz = {model_corner:.3f}")
+    print(f"transistor_code = {transistor_code}")
+    print(f"transistor_corner_khz = {transistor_corner:.3f}")
+    print(f"model_corner_at_transistor_code_khz = {model.corner_hz(parameters, transistor_code) / 1e3:.3f}")
+    for number, (code, vo, vb, bit) in enumerate(trials):
+        predicted = model.master_output(parameters, code)
+        print(f"trial{number}_code = {code}")
+        print(f"trial{number}_transistor_margin_pct = {100 * (vo / vb - 1):.3f}")
+        print(f"trial{number}_model_margin_pct = {100 * (predicted / parameters.vb - 1):.3f}")
+    print(f"model_ucox_ua_per_v2 = {parameters.ucox * 1e6:.2f}")
+    print(f"model_cubic_per_v2 = {parameters.cubic:.4f}")
+    print(f"model_load_ratio = {parameters.load_ratio:.3f}")
+    print(f"model_opamp_gain_db = {20 * __import__('math').log10(parameters.opamp_gain):.2f}")
+    print(f"model_opamp_unity_mhz = {parameters.opamp_unity_hz / 1e6:.2f}")
+    print(f"model_capacitance_pf = {parameters.capacitance * 1e12:.3f}")
+    print(f"trim_error_pct = {100 * abs(model_corner / transistor_corner - 1):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    deck.bench(main)

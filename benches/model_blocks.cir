@@ -1,0 +1,102 @@
+pontune model block runs: quads at six codes, op-amp open loop, string and ladder taps, capacitor and lead resistors
+vsup VDD 0 {vdd}
+vss VSS 0 0
+
+bref 0 IREF I = 10e-6*(temper+273.15)/300.15
+rref IREF 0 10meg
+cref IREF 0 1p
+
+* bias awake, as during a calibration, so that the ladder runs too
+vwake WAKE 0 {vdd}
+vwakeb WAKEB 0 0
+xbias IREF VCM VB STOP IBF1 IBF2 IBF3 IBF4 IBM1 IBM2 IBM3 IBM4 WAKE WAKEB VDD VSS bias
+xstring VB STOP T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 VSS string
+* a buffered copy of VCM carries the bench's currents, so that VCM itself stays unloaded as in the core
+evcm CMB 0 VCM 0 1
+
+xladder WAKE WAKEB VAP VAN VBP VBN VMID VCM IBM3 IBM4 VDD VSS ladder
+* the master's quad loads the Va taps through its input switches as it integrates, with its
+* outputs on the virtual ground
+xsip VAP VDD MQP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xsin VAN VDD MQN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xqm MQP MQN CMB CMB T37 VB VSS quad w=20.3
+
+* quads of the filter's width on six taps; inputs swept about VCM by vd, outputs held at VCM by vx
+vvd VD 0 dc 0 ac 1
+vvx VX 0 0
+einp QIP CMB VD 0 0.5
+einn QIN CMB VD 0 -0.5
+xq0 QIP QIN QOP0 QON0 T0 VB VSS quad w=20.3
+xq16 QIP QIN QOP16 QON16 T16 VB VSS quad w=20.3
+xq32 QIP QIN QOP32 QON32 T32 VB VSS quad w=20.3
+xq40 QIP QIN QOP40 QON40 T40 VB VSS quad w=20.3
+xq48 QIP QIN QOP48 QON48 T48 VB VSS quad w=20.3
+xq63 QIP QIN QOP63 QON63 T63 VB VSS quad w=20.3
+eop0 QOP0 CMB VX 0 0.5
+eon0 QON0 CMB VX 0 -0.5
+eop16 QOP16 CMB VX 0 0.5
+eon16 QON16 CMB VX 0 -0.5
+eop32 QOP32 CMB VX 0 0.5
+eon32 QON32 CMB VX 0 -0.5
+eop40 QOP40 CMB VX 0 0.5
+eon40 QON40 CMB VX 0 -0.5
+eop48 QOP48 CMB VX 0 0.5
+eon48 QON48 CMB VX 0 -0.5
+eop63 QOP63 CMB VX 0 0.5
+eon63 QON63 CMB VX 0 -0.5
+
+* op-amp open loop with its CMFB on the filter's bias lines, into the worst load of a filter
+* op-amp (the next quads' r G and gate capacitance, the integrating capacitor)
+vinp OIP CMB dc 0 ac 0.5
+einn2 OIN CMB OIP CMB -1
+xop OIP OIN OOP OON CMC IBF1 VDD VSS opamp
+xcmfb OOP OON VCM CMC IBF2 VDD VSS cmfb
+clp OOP VSS 16p
+cln OON VSS 16p
+rlp OOP CMB 3.2k
+rln OON CMB 3.2k
+
+* one 5 pF capacitor unit of the integrators, and the two lead resistors
+vcap CAPT 0 dc 0.3 ac 1
+xcap CAPT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+vrz1 RZ1 0 0.1
+xrz1 RZ1 0 VSS sky130_fd_pr__res_high_po w=4 l=6.58
+vrz2 RZ2 0 0.1
+xrz2 RZ2 0 VSS sky130_fd_pr__res_high_po w=4 l=4.49
+
+.control
+set num_threads=1
+save all
+
+* the bias and the ladder start only from a ramp, so the operating point comes from a transient
+optran 0 0 0 100n 20u 0
+
+* operating point: taps, ladder, resistors
+op
+let vb_v = v(VB)
+let vcm_v = v(VCM)
+let va_v = v(MQP)-v(MQN)
+let vb_tap_v = v(VBP)-v(VBN)
+let va_cm_v = (v(MQP)+v(MQN))/2
+print vb_v vcm_v va_v vb_tap_v va_cm_v
+let rz1_ohm = 0.1/(-i(vrz1))
+let rz2_ohm = 0.1/(-i(vrz2))
+print rz1_ohm rz2_ohm
+wrdata model_taps.txt v(VB) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7) v(T8) v(T9) v(T10) v(T11) v(T12) v(T13) v(T14) v(T15) v(T16) v(T17) v(T18) v(T19) v(T20) v(T21) v(T22) v(T23) v(T24) v(T25) v(T26) v(T27) v(T28) v(T29) v(T30) v(T31) v(T32) v(T33) v(T34) v(T35) v(T36) v(T37) v(T38) v(T39) v(T40) v(T41) v(T42) v(T43) v(T44) v(T45) v(T46) v(T47) v(T48) v(T49) v(T50) v(T51) v(T52) v(T53) v(T54) v(T55) v(T56) v(T57) v(T58) v(T59) v(T60) v(T61) v(T62) v(T63)
+
+* each quad's output current against its differential input, then against its output
+dc vvd -0.4 0.4 0.02
+wrdata model_quad_in.txt i(eop0)-i(eon0) i(eop16)-i(eon16) i(eop32)-i(eon32) i(eop40)-i(eon40) i(eop48)-i(eon48) i(eop63)-i(eon63)
+dc vvx -0.02 0.02 0.01
+wrdata model_quad_out.txt i(eop0)-i(eon0) i(eop16)-i(eon16) i(eop32)-i(eon32) i(eop40)-i(eon40) i(eop48)-i(eon48) i(eop63)-i(eon63)
+
+* gate capacitance that a quad terminal carries, and the op-amp and capacitor by ac
+ac dec 20 10 1g
+let aol = (v(OOP)-v(OON))/(v(OIP)-v(OIN))
+wrdata model_opamp.txt aol
+let ycap = i(vcap)
+let yterm = i(einp)
+let yopamp = i(vinp)
+wrdata model_admittance.txt ycap yterm yopamp
+quit
+.endc

@@ -1,0 +1,377 @@
+"""Behavioural model of pontune: quads, integrators, the Tow-Thomas biquad, the master and its search.
+
+Voltages are differential and admittances are per side, so each equation reads as a half circuit.
+"""
+
+import json
+import math
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+
+PERIOD = 1e-6
+CODES = 64
+BITS = 6
+TARGET_HZ = 200e3
+
+# geometry, as drawn in the cells
+QUAD_LENGTH = 29.4
+WIDTH_G = 20.3
+WIDTH_Q = 28.7
+HALF_LENGTH = 14.7
+
+# time from the start of integration to the comparator's decision: the integrate cycle, half the
+# hold cycle to the strobe, and the preamplifier's 130 ns of offset storage
+DECISION_TIME = PERIOD + 0.5 * PERIOD + 130e-9
+
+# kit mismatch (sigma of VT is A / sqrt(W L)) and the measured comparator offset
+AVT_NFET_LVT = 5.46e-3 * 1e-6
+MIM_MATCH = 4.7e-3 * 1e-6
+MIM_UNIT_SIDE = 50.0
+COMPARATOR_OFFSET_SIGMA = 0.18e-3
+
+
+class ModelError(ValueError):
+    """A parameter file is missing, garbled or holds a value the model cannot use."""
+
+
+@dataclass
+class Parameters:
+    """Everything the model takes from one corner's block runs."""
+
+    corner: str
+    ucox: float                # effective mobility times Cox of the quads (A/V^2)
+    ucox_slope: float          # its change with the control voltage dV (1/V)
+    cubic: float               # G(v) = G (1 + cubic v^2), v the quad's differential input (1/V^2)
+    load_ratio: float          # r = (g1 + g2) / G, what a quad terminal sees against G
+    load_ratio_slope: float    # dr/d(1/dV), since r = 1 + 2 Vov / dV
+    terminal_cap: float        # gate capacitance on one quad terminal (F)
+    opamp_gain: float          # open-loop DC gain
+    opamp_unity_hz: float      # mid-band unity-gain frequency, gain times frequency at 1 MHz
+    opamp_zero_hz: float       # the Miller zero left by the zero resistor
+    opamp_pole2_hz: float      # second pole
+    opamp_pole3_hz: float      # third pole
+    opamp_input_cap: float     # op-amp input capacitance per side (F)
+    capacitance: float         # integrating capacitor per side (F), four MIM units
+    lead1: float               # lead resistor of integrator 1 (ohm)
+    lead2: float               # lead resistor of integrator 2 (ohm)
+    va: float                  # ladder tap into the master quad, loaded (V)
+    vb: float                  # ladder tap at the comparator (V)
+    taps: list = field(default_factory=list)  # control voltage dV = VC1 - VB for each code (V)
+
+    def __post_init__(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if item.name == "corner":
+                if not isinstance(value, str) or not value:
+                    raise ModelError("corner must be a name")
+            elif item.name == "taps":
+                if len(value) != CODES or not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in value):
+                    raise ModelError(f"taps must hold {CODES} positive numbers")
+                if any(b <= a for a, b in zip(value, value[1:])):
+                    raise ModelError("taps must rise with the code")
+            elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"{item.name} is not a finite number: {value!r}")
+        positive = ["ucox", "load_ratio", "terminal_cap", "opamp_gain", "opamp_unity_hz", "opamp_zero_hz", "opamp_pole2_hz", "opamp_pole3_hz",
+                    "opamp_input_cap", "capacitance", "lead1", "lead2", "va", "vb"]
+        for name in positive:
+            if getattr(self, name) <= 0:
+                raise ModelError(f"{name} must be positive: {getattr(self, name)!r}")
+
+    def save(self, path, header=None):
+        data = {"generated": header} if header else {}
+        data |= {item.name: getattr(self, item.name) for item in fields(self)}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"{path} does not exist")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ModelError(f"{path}: not JSON ({error})") from None
+        if not isinstance(data, dict):
+            raise ModelError(f"{path}: not a table of parameters")
+        data.pop("generated", None)
+        names = {item.name for item in fields(cls)}
+        if missing := names - data.keys():
+            raise ModelError(f"{path}: missing {sorted(missing)}")
+        if unknown := data.keys() - names:
+            raise ModelError(f"{path}: unknown {sorted(unknown)}")
+        return cls(**data)
+
+
+# quads
+
+def conductance(p, code, width=WIDTH_G, error=0.0):
+    """G = (W/L) uCox dV, with uCox falling slightly as dV rises; error is a relative mismatch."""
+    dv = p.taps[code]
+    return (width / QUAD_LENGTH) * p.ucox * (1 + p.ucox_slope * dv) * dv * (1 + error)
+
+
+def load_ratio(p, code):
+    """r = (g1 + g2) / G, about 1 + 2 Vov / dV."""
+    return p.load_ratio + p.load_ratio_slope * (1 / p.taps[code] - 1 / p.taps[37])
+
+
+def quad_current(g, v, cubic):
+    """Differential current of a quad into a virtual ground, with its residual third-order term."""
+    return g * v * (1 + cubic * v * v)
+
+
+# op-amp
+
+def opamp_gain(p, s):
+    """A0 with its dominant pole at wt / A0, then the zero and two poles above the unity-gain frequency."""
+    dominant = 2 * math.pi * p.opamp_unity_hz / p.opamp_gain
+    zero = 2 * math.pi * p.opamp_zero_hz
+    second = 2 * math.pi * p.opamp_pole2_hz
+    third = 2 * math.pi * p.opamp_pole3_hz
+    return p.opamp_gain * (1 + s / zero) / ((1 + s / dominant) * (1 + s / second) * (1 + s / third))
+
+
+def opamp_states(p):
+    """The same gain as states z' = A z + B v, vO = C z.
+
+    y is the dominant pole's output, w the section (1 + s/wz) / (1 + s/w2) after it, written as
+    w = k y + (1 - k) u with u' = w2 (y - u), and vO the third pole after w.
+    """
+    w1 = 2 * math.pi * p.opamp_unity_hz / p.opamp_gain
+    w2 = 2 * math.pi * p.opamp_pole2_hz
+    w3 = 2 * math.pi * p.opamp_pole3_hz
+    k = p.opamp_pole2_hz / p.opamp_zero_hz
+    # states y, u, vO
+    a = np.array([
+        [-w1, 0.0, 0.0],
+        [w2, -w2, 0.0],
+        [w3 * k, w3 * (1 - k), -w3],
+    ])
+    b = np.array([w1 * p.opamp_gain, 0.0, 0.0])
+    c = np.array([0.0, 0.0, 1.0])
+    return a, b, c
+
+
+# filter
+
+@dataclass
+class Filter:
+    """The biquad's conductances at one code, with any mismatch already applied."""
+
+    g_in: float
+    g_q: float
+    g_fb: float
+    g_2: float
+    r: float
+    c1: float
+    c2: float
+
+
+def filter_at(p, code, errors=None):
+    errors = errors or {}
+    return Filter(
+        g_in=conductance(p, code, WIDTH_G, errors.get("g_in", 0.0)),
+        g_q=conductance(p, code, WIDTH_Q, errors.get("g_q", 0.0)),
+        g_fb=conductance(p, code, WIDTH_G, errors.get("g_fb", 0.0)),
+        g_2=conductance(p, code, WIDTH_G, errors.get("g_2", 0.0)),
+        r=load_ratio(p, code),
+        c1=p.capacitance * (1 + errors.get("c1", 0.0)),
+        c2=p.capacitance * (1 + errors.get("c2", 0.0)),
+    )
+
+
+SOURCE_OHMS = 1e3
+WIRE_CAP = 90e-15
+
+
+def response(p, f, frequency):
+    """H = OUT / source of the Tow-Thomas biquad by nodal analysis of the half circuit.
+
+    Nodes: I (input quad's input, 1 kOhm from the source), X1 and X2 (virtual grounds). Each
+    integrator is non-inverting in differential terms, vO = A vX, with its capacitor and lead
+    resistor from X to -vO. A quad passes G (vIn - r vX) into X, and its feedback and damping
+    quads take their inputs crossed.
+    """
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    a = opamp_gain(p, s)
+    ct = p.terminal_cap
+    y1 = 1 / (p.lead1 + 1 / (s * f.c1))
+    y2 = 1 / (p.lead2 + 1 / (s * f.c2))
+    cx1 = 3 * ct + p.opamp_input_cap + WIRE_CAP
+    cx2 = ct + p.opamp_input_cap + WIRE_CAP
+    out = np.empty(len(s), dtype=complex)
+    for n, (sn, an, y1n, y2n) in enumerate(zip(s, a, y1, y2)):
+        # unknowns vI, vX1, vX2 for a 1 V source
+        m = np.array([
+            [1 / SOURCE_OHMS + f.g_in * f.r + sn * ct, -f.g_in, 0],
+            [f.g_in, -(f.g_in + f.g_q + f.g_fb) * f.r - sn * cx1 - y1n * (1 + an) - f.g_q * an, -f.g_fb * an],
+            [0, f.g_2 * an, -f.g_2 * f.r - sn * cx2 - y2n * (1 + an)],
+        ], dtype=complex)
+        v = np.linalg.solve(m, np.array([1 / SOURCE_OHMS, 0, 0], dtype=complex))
+        out[n] = an * v[2]
+    return out
+
+
+def corner_hz(p, code, errors=None):
+    """-3 dB corner of the filter at a code."""
+    f = filter_at(p, code, errors)
+    frequency = np.logspace(4, 6.5, 501)
+    return measure.corner_hz(frequency, np.abs(response(p, f, frequency)))
+
+
+def ideal_biquad(g_in, g_q, g_fb, g_2, c):
+    """omega0, Q and DC gain of the ideal Tow-Thomas."""
+    omega = math.sqrt(g_fb * g_2) / c
+    return omega, math.sqrt(g_fb * g_2) / g_q, g_in / g_fb
+
+
+# master and search
+
+def _expm(m):
+    """Matrix exponential by scaling and squaring of a Taylor series (small matrices)."""
+    norm = np.linalg.norm(m, 1)
+    squarings = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0 else 0
+    a = m / 2 ** squarings
+    result = np.eye(len(m))
+    term = np.eye(len(m))
+    for k in range(1, 20):
+        term = term @ a / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def _step(m, b, x, u, t):
+    """x(t) of x' = M x + b u from x, with u held, exact for a linear system."""
+    n = len(m)
+    augmented = np.zeros((n + 1, n + 1))
+    augmented[:n, :n] = m
+    augmented[:n, n] = b * u
+    return (_expm(augmented * t) @ np.append(x, 1.0))[:n]
+
+
+AUTO_ZERO_CAP = 10e-12
+
+
+def master_output(p, code, error=0.0):
+    """The master's Vo at the decision: Va through its quad into C for one period, then held.
+
+    States: vX (the quad's virtual ground) and the op-amp's two. The auto-zero capacitor sits
+    between X and the op-amp input, which carries the op-amp's input capacitance, so the op-amp
+    sees a share of vX. C dvO/dt is taken out of the X node by substitution.
+    """
+    g = conductance(p, code, WIDTH_G, error) * (1 + p.cubic * p.va ** 2)
+    r = load_ratio(p, code)
+    c = p.capacitance
+    c_az = AUTO_ZERO_CAP * p.capacitance / 20e-12
+    share = c_az / (c_az + p.opamp_input_cap)
+    c_x = p.terminal_cap + WIRE_CAP + c + c_az * (1 - share)
+    a, b, out = opamp_states(p)
+    m = np.zeros((4, 4))
+    m[0, 0] = (-r * g - c * (out @ b) * share) / c_x
+    m[0, 1:] = -c * (out @ a) / c_x
+    m[1:, 0] = b * share
+    m[1:, 1:] = a
+    drive = np.array([g / c_x, 0.0, 0.0, 0.0])
+    x = _step(m, drive, np.zeros(4), p.va, PERIOD)
+    x = _step(m, drive, x, 0.0, DECISION_TIME - PERIOD)
+    return float(out @ x[1:])
+
+
+def decision(p, code, master_error=0.0, offset=0.0):
+    """The comparator's bit: True when Vo passes Vb, which clears the trial bit."""
+    return master_output(p, code, master_error) > p.vb + offset
+
+
+def search(decide):
+    """The six-step successive approximation of the logic: keep a bit while Vo stays below Vb."""
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        if not decide(trial):
+            code = trial
+    return code
+
+
+def trim(p, master_error=0.0, offset=0.0):
+    return search(lambda code: decision(p, code, master_error, offset))
+
+
+def decision_table(p):
+    """The comparator's bit at each of the 64 master codes."""
+    return [decision(p, code) for code in range(CODES)]
+
+
+# distortion
+
+def thd_db(p, code, output_vpp, tone=20e3, periods=6, steps=400):
+    """THD of the filter output for a tone, from a time-domain run with third-order quads.
+
+    The integrators are taken ideal here: only the quads' residual cubic term distorts.
+    """
+    f = filter_at(p, code)
+    gain = abs(response(p, f, [tone])[0])
+    amplitude = output_vpp / 2 / gain
+    k = p.cubic
+    dt = 1 / tone / steps
+
+    def slope(t, state):
+        o1, o2 = state
+        vin = amplitude * math.sin(2 * math.pi * tone * t)
+        i1 = quad_current(f.g_in, vin, k) - quad_current(f.g_q, o1, k) - quad_current(f.g_fb, o2, k)
+        return np.array([i1 / f.c1, quad_current(f.g_2, o1, k) / f.c2])
+
+    state = np.zeros(2)
+    time = np.arange(periods * steps) * dt
+    output = np.empty(len(time))
+    for n, t in enumerate(time):
+        output[n] = state[1]
+        k1 = slope(t, state)
+        k2 = slope(t + dt / 2, state + dt / 2 * k1)
+        k3 = slope(t + dt / 2, state + dt / 2 * k2)
+        k4 = slope(t + dt, state + dt * k3)
+        state = state + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    amplitudes = measure.harmonics(time, output, tone, 2)
+    return measure.thd_db(amplitudes), 2 * amplitudes[0]
+
+
+# mismatch
+
+def quad_sigma(p, code, width):
+    """sigma(G)/G of a quad: each device is a series pair of halves, and G takes half the sum of four."""
+    half = AVT_NFET_LVT / math.sqrt(width * 1e-6 * HALF_LENGTH * 1e-6)
+    return half / math.sqrt(2) / p.taps[code]
+
+
+def draw_instance(rng):
+    """Unit normal draws for one instance: four filter quads, the master quad, two capacitors, the comparator."""
+    return {name: rng.standard_normal() for name in ("g_in", "g_q", "g_fb", "g_2", "master", "c1", "c2", "cm", "comparator")}
+
+
+def instance_corner(p, draw):
+    """Trimmed code and corner of one instance with its mismatch."""
+    cap_sigma = MIM_MATCH / (MIM_UNIT_SIDE * 1e-6) / 2
+
+    def errors(code):
+        return {
+            "g_in": draw["g_in"] * quad_sigma(p, code, WIDTH_G),
+            "g_q": draw["g_q"] * quad_sigma(p, code, WIDTH_Q),
+            "g_fb": draw["g_fb"] * quad_sigma(p, code, WIDTH_G),
+            "g_2": draw["g_2"] * quad_sigma(p, code, WIDTH_G),
+            "c1": draw["c1"] * cap_sigma,
+            "c2": draw["c2"] * cap_sigma,
+        }
+
+    offset = draw["comparator"] * COMPARATOR_OFFSET_SIGMA
+
+    def decide(code):
+        master = draw["master"] * quad_sigma(p, code, WIDTH_G) - draw["cm"] * cap_sigma
+        return decision(p, code, master, offset)
+
+    code = search(decide)
+    return code, corner_hz(p, code, errors(code))
