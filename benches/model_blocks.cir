@@ -45,16 +45,29 @@ eon48 QON48 CMB VX 0 -0.5
 eop63 QOP63 CMB VX 0 0.5
 eon63 QON63 CMB VX 0 -0.5
 
-* op-amp open loop with its CMFB on the filter's bias lines, into the worst load of a filter
-* op-amp (the next quads' r G and gate capacitance, the integrating capacitor)
+* op-amp open loop with its CMFB on the filter's bias lines, loaded as integrator 2's op-amp is:
+* its capacitor and lead resistor into a held virtual ground, the feedback quad's inputs, the ADC
 vinp OIP CMB dc 0 ac 0.5
 einn2 OIN CMB OIP CMB -1
 xop OIP OIN OOP OON CMC IBF1 VDD VSS opamp
 xcmfb OOP OON VCM CMC IBF2 VDD VSS cmfb
-clp OOP VSS 16p
-cln OON VSS 16p
-rlp OOP CMB 3.2k
-rln OON CMB 3.2k
+xlp1 LZP OLN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xlp2 LZP OLN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xlp3 LZP OLN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xlp4 LZP OLN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xln1 LZN OLP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xln2 LZN OLP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xln3 LZN OLP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xln4 LZN OLP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+vlzp LZP CMB 0
+vlzn LZN CMB 0
+xrlp OLP OOP VSS sky130_fd_pr__res_high_po w=4 l=4.49
+xrln OLN OON VSS sky130_fd_pr__res_high_po w=4 l=4.49
+xql OOP OON LQP LQN T37 VB VSS quad w=20.3
+vlqp LQP CMB 0
+vlqn LQN CMB 0
+clp OOP VSS 2p
+cln OON VSS 2p
 
 * one 5 pF capacitor unit of the integrators, and the two lead resistors
 vcap CAPT 0 dc 0.3 ac 1

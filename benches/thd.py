@@ -22,20 +22,23 @@ def main():
     folder = Path(deck.environment()["dir"])
     # A corner may set input_cm_offset to move the input common mode off VCM (its range is +-50 mV).
     offset = float(os.environ.get("SIGNOFF_INPUT_CM_OFFSET", "0"))
+    # make model sets output_mvpp for its amplitude sweep; the rows take the 400 mVpp default
+    output_peak = float(os.environ.get("SIGNOFF_OUTPUT_MVPP", str(2e3 * OUTPUT_PEAK))) / 2e3
     code, corner = deck.nearest_code()
     frequency, gain = measure.read_columns(folder / f"search_{code}.txt", 2)
-    source_peak = OUTPUT_PEAK / float(np.interp(math.log10(TONE), np.log10(frequency), gain))
+    source_peak = output_peak / float(np.interp(math.log10(TONE), np.log10(frequency), gain))
     for attempt in range(TRIES):
         text = deck.compose("thd_tran.cir", levels=deck.LEVELS[:-1], params=deck.bits(code) | {"amp": f"{source_peak:.6g}", "cm_offset": f"{offset:g}"})
         deck.run(f"thd_tran{attempt}", text.replace("thd_tran.txt", f"thd_tran{attempt}.txt"))
         time, value = measure.read_columns(folder / f"thd_tran{attempt}.txt", 2)
         amplitudes = measure.harmonics(time, value, TONE, PERIODS)
         # The source sees the quads' r*G load, so the drive is set from the output itself.
-        if abs(amplitudes[0] / OUTPUT_PEAK - 1) < 0.005:
+        if abs(amplitudes[0] / output_peak - 1) < 0.005:
             break
-        source_peak *= OUTPUT_PEAK / amplitudes[0]
-    if amplitudes[0] < 0.99 * OUTPUT_PEAK:
-        raise deck.BenchError(f"the output fundamental stayed at {2 * amplitudes[0] * 1e3:.1f} mVpp, more than 1% below 400")
+        source_peak *= output_peak / amplitudes[0]
+    if amplitudes[0] < 0.99 * output_peak:
+        raise deck.BenchError(f"the output fundamental stayed at {2 * amplitudes[0] * 1e3:.1f} mVpp, "
+                              f"more than 1% below {2e3 * output_peak:.0f}")
     print(f"input_cm_offset_mv = {1e3 * offset:.1f}")
     print(f"code = {code}")
     print(f"corner_khz = {corner:.3f}")

@@ -315,7 +315,8 @@ def thd_db(p, code, output_vpp, tone=20e3, periods=6, steps=400):
     The integrators are taken ideal here: only the quads' residual cubic term distorts.
     """
     f = filter_at(p, code)
-    gain = abs(response(p, f, [tone])[0])
+    s = 2j * math.pi * tone
+    gain = abs(f.g_in * f.g_2 / (s * s * f.c1 * f.c2 + s * f.c2 * f.g_q + f.g_fb * f.g_2))
     amplitude = output_vpp / 2 / gain
     k = p.cubic
     dt = 1 / tone / steps
