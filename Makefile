@@ -6,7 +6,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 BENCHES := cal range thd noise stab startup
 
-.PHONY: all setup rtl logic-bench cal sim tables test model layout datasheet signoff clean
+.PHONY: all setup rtl logic-bench cal sim tables test model layout flow datasheet signoff clean
 
 all: rtl layout
 
@@ -58,6 +58,10 @@ $(BUILD)/gds/integrator1.gds: layout/integrator1.tcl
 
 doc/integrator1_layout.png: $(BUILD)/gds/integrator1.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
+
+# pontune_cal through the stock OpenROAD flow, to the filled layout under build/flow
+flow:
+	flow/run.sh $(BUILD)/flow
 
 model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
