@@ -5,8 +5,10 @@ RTL     := rtl/pontune_cal.sv
 PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 BENCHES := cal range thd noise stab startup
+CORNERS := tt slow_cold fast_hot
+PARAMS  := $(CORNERS:%=model/params/%.json)
 
-.PHONY: all setup rtl logic-bench cal sim tables test model layout datasheet signoff clean
+.PHONY: all setup rtl logic-bench tables-logic cal sim tables test model layout datasheet signoff clean
 
 all: rtl layout
 
@@ -24,8 +26,15 @@ $(BUILD)/rtl/logic_tb.vvp: $(RTL) benches/logic_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # prints failures and unknown_outputs for the sign-off rows
+# The tables are checked by the hash of their parameter files, not by date, because a clone or a
+# signoff copy of the project does not keep file times.
 logic-bench: $(BUILD)/rtl/logic_tb.vvp
+	$(PYTHON) tools/decision_tables.py --check $(PARAMS)
 	vvp -n $<
+
+# comparator tables of the logic bench, from the model at each corner
+tables-logic:
+	$(PYTHON) tools/decision_tables.py $(PARAMS)
 
 # calibration at typical, then the code and corner it found
 cal: setup rtl layout

@@ -131,6 +131,7 @@ is signed off. A run that ends SIGNOFF OPEN has every failure on the list in sig
 | `make test` | pytest on the measurement code |
 | `make layout` | GDS of the drawn core under build/gds and its picture in doc/ |
 | `make logic-bench` | the self-checking testbench of the calibration logic |
+| `make tables-logic` | the logic bench's comparator tables, from the model's parameters at each corner |
 
 ## Pins
 
