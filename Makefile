@@ -59,7 +59,11 @@ $(BUILD)/gds/integrator1.gds: layout/integrator1.tcl
 doc/integrator1_layout.png: $(BUILD)/gds/integrator1.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
-model datasheet:
+# tables and plots of doc/datasheet.rst from the last whole run and the model's records in doc/model
+datasheet: setup
+	$(PYTHON) tools/datasheet.py $(BUILD)/signoff/pontune
+
+model:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

@@ -39,10 +39,33 @@ def pending_rows(name):
     return {key.split(":", 2)[2] for key in keys if key.startswith(f"{name}:spec:")}
 
 
-def table(report_path, name):
+def whole_report(report_path):
+    if not report_path.is_file():
+        sys.exit(f"{report_path} does not exist: run make signoff first")
     report = json.loads(report_path.read_text())
     if report.get("not_run") or report.get("verdict") == "PARTIAL":
         sys.exit(f"{report_path} is from a partial run; the table needs a whole signoff run")
+    return report
+
+
+def provenance(report_path):
+    """Commit and end time (UTC) of a whole run, after checking that its inputs are this commit's."""
+    report = whole_report(report_path)
+    # The run is named by the commit of its checkout, which only holds if no input changed since.
+    root = report_path.resolve().parents[3]
+    for source_name, digest in report["inputs"].items():
+        source = root / source_name
+        if not source.is_file() or hashlib.sha256(source.read_bytes()).hexdigest() != digest:
+            sys.exit(f"{source_name} changed after the run of {report_path}, so the run is not of this commit")
+    stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        sys.exit(f"{root} is not a git checkout, so the run of {report_path} has no commit")
+    return done.stdout.strip(), stamp
+
+
+def table(report_path, name):
+    report = whole_report(report_path)
     lines = (report_path.parent / "spec" / "table.md").read_text().strip().splitlines()[2:]
     names = row_names(Path(f"signoff/{name}.toml"))
     if len(lines) != len(names):
@@ -62,17 +85,8 @@ def table(report_path, name):
 def section(report_path):
     """The heading sentence and table of one run, after checking that its inputs are this commit's."""
     name = report_path.parent.name
-    if not report_path.is_file():
-        sys.exit(f"{report_path} does not exist: run make signoff first")
     verdict, rows = table(report_path, name)
-    # The run is named by the commit of its checkout, which only holds if no input changed since.
-    root = report_path.resolve().parents[3]
-    for source_name, digest in json.loads(report_path.read_text())["inputs"].items():
-        source = root / source_name
-        if not source.is_file() or hashlib.sha256(source.read_bytes()).hexdigest() != digest:
-            sys.exit(f"{source_name} changed after the run of {report_path}, so the run is not of this commit")
-    stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
-    commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
+    commit, stamp = provenance(report_path)
     head = (f"From the whole `signoff run signoff/{name}.toml` that ended {stamp} UTC on commit {commit}, "
             f"verdict SIGNOFF {verdict}. {SOURCES.get(name, '')} A row marked pending is open, with its "
             "reason and best figure in signoff/pending.")

@@ -128,6 +128,7 @@ is signed off. A run that ends SIGNOFF OPEN has every failure on the list in sig
 | `make sim` | every bench at typical through `signoff sim` |
 | `make signoff` | the whole `signoff run` on signoff/pontune.toml, then on signoff/integrator1.toml |
 | `make tables` | rewrites the table above from the last whole run |
+| `make datasheet` | rewrites the tables and plots of doc/datasheet.rst from the last whole run and the model's records |
 | `make test` | pytest on the measurement code |
 | `make layout` | GDS of the drawn core under build/gds and its picture in doc/ |
 | `make logic-bench` | the self-checking testbench of the calibration logic |
@@ -156,7 +157,7 @@ is signed off. A run that ends SIGNOFF OPEN has every failure on the list in sig
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | benches/ | the sign-off benches (ngspice decks and the scripts that run them), block benches in benches/blocks/ |
 | model/ | measurement code used by the benches |
-| tools/ | generators of the tap string and the selector tree, and the table writer |
+| tools/ | generators of the tap string and the selector tree, the table writer and the datasheet writer |
 | signoff/ | the configurations of the whole circuit (pontune.toml) and of the drawn core (integrator1.toml), the copied limits and the pending list |
 | tests/ | pytest cases, and the planted faults in tests/faults/ |
-| doc/ | design review table and design notes |
+| doc/ | datasheet and its plots, design review table and design notes |
