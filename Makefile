@@ -72,9 +72,15 @@ doc/integrator1_layout.png: $(BUILD)/gds/integrator1.gds layout/snapshot.py
 flow:
 	flow/run.sh $(BUILD)/flow
 
-model datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# tables and plots of doc/datasheet.rst from the last whole run and the model's records in doc/model
+datasheet: setup
+	$(PYTHON) tools/datasheet.py $(BUILD)/signoff/pontune
+
+# the model bench at each corner, its parameters, THD sweeps and trim yield into doc/model, then
+# the logic bench's tables from the new parameters
+model: setup rtl layout
+	$(PYTHON) tools/model_records.py
+	$(MAKE) tables-logic
 
 clean:
 	rm -rf $(BUILD)
