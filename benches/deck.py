@@ -34,20 +34,24 @@ def compose(body, levels=LEVELS, params=None):
              f'.include "{settings["header"]}"',
              f'.include "{settings["netlist"]}"']
     for level in levels:
-        text = (ROOT / "cells" / f"{level}.spice").read_text()
-        if "$ROOT/build/rtl/pontune_cal_cosim.vvp" in text:
-            # ngspice lowers the case of sim_args paths, so the logic is linked into the run folder.
-            link = folder / "logic.vvp"
-            if not LOGIC.is_file():
-                raise BenchError(f"{LOGIC} is missing: run make rtl first")
-            link.unlink(missing_ok=True)
-            link.symlink_to(LOGIC)
-            text = text.replace("$ROOT/build/rtl/pontune_cal_cosim.vvp", "./logic.vvp")
-        lines.append(text)
+        lines.append(link_logic((ROOT / "cells" / f"{level}.spice").read_text(), folder))
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     body_text = (ROOT / "benches" / body).read_text().split("\n", 1)[1]
-    lines.append(body_text)
+    lines.append(link_logic(body_text, folder))
     return "\n".join(lines) + "\n.end\n"
+
+
+def link_logic(text, folder):
+    """The text with the logic's path pointing at a link in the run folder, where the text uses the logic."""
+    if "$ROOT/build/rtl/pontune_cal_cosim.vvp" not in text:
+        return text
+    # ngspice lowers the case of sim_args paths, so the logic is linked into the run folder.
+    link = folder / "logic.vvp"
+    if not LOGIC.is_file():
+        raise BenchError(f"{LOGIC} is missing: run make rtl first")
+    link.unlink(missing_ok=True)
+    link.symlink_to(LOGIC)
+    return text.replace("$ROOT/build/rtl/pontune_cal_cosim.vvp", "./logic.vvp")
 
 
 def run(name, text, minutes=20):

@@ -1,12 +1,13 @@
 """Model bench: block runs, the model fitted to them, and the transistors' own trim search beside it."""
 
-import os
+import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import deck  # noqa: E402
+from benches import model_search  # noqa: E402
 from model import fit  # noqa: E402
 from model import pontune as model  # noqa: E402
 
@@ -25,8 +26,8 @@ def main():
     model_corner = model.corner_hz(parameters, model_code) / 1e3
 
     # the transistors' trim: master and comparator with the logic, then the filter's ac
-    from benches import model_search
-    transistor_code, trials = model_search.search()
+    found = model_search.search()
+    transistor_code = found.code
     transistor_corner = deck.corner_khz(transistor_code, "transistor_ac")
 
     print(f"model_code = {model_code}")
@@ -34,15 +35,17 @@ def main():
     print(f"transistor_code = {transistor_code}")
     print(f"transistor_corner_khz = {transistor_corner:.3f}")
     print(f"model_corner_at_transistor_code_khz = {model.corner_hz(parameters, transistor_code) / 1e3:.3f}")
-    for number, (code, vo, vb, bit) in enumerate(trials):
-        predicted = model.master_output(parameters, code)
-        print(f"trial{number}_code = {code}")
-        print(f"trial{number}_transistor_margin_pct = {100 * (vo / vb - 1):.3f}")
+    print(f"transistor_cycles = {found.cycles}")
+    # each trial's Vo against Vb, on the transistors and in the model
+    for number, trial in enumerate(found.trials):
+        predicted = model.master_output(parameters, trial.code)
+        print(f"trial{number}_code = {trial.code}")
+        print(f"trial{number}_transistor_margin_pct = {100 * (trial.vo / trial.vb - 1):.3f}")
         print(f"trial{number}_model_margin_pct = {100 * (predicted / parameters.vb - 1):.3f}")
     print(f"model_ucox_ua_per_v2 = {parameters.ucox * 1e6:.2f}")
     print(f"model_cubic_per_v2 = {parameters.cubic:.4f}")
     print(f"model_load_ratio = {parameters.load_ratio:.3f}")
-    print(f"model_opamp_gain_db = {20 * __import__('math').log10(parameters.opamp_gain):.2f}")
+    print(f"model_opamp_gain_db = {20 * math.log10(parameters.opamp_gain):.2f}")
     print(f"model_opamp_unity_mhz = {parameters.opamp_unity_hz / 1e6:.2f}")
     print(f"model_capacitance_pf = {parameters.capacitance * 1e12:.3f}")
     print(f"trim_error_pct = {100 * abs(model_corner / transistor_corner - 1):.3f}")

@@ -69,6 +69,27 @@ vlqn LQN CMB 0
 clp OOP VSS 2p
 cln OON VSS 2p
 
+* the master's op-amp on the master's bias lines, loaded as in the master: its capacitors through
+* the reset switches into a held virtual ground, and the comparator's input wiring
+vmip MIP CMB dc 0 ac 0.5
+emin MIN CMB MIP CMB -1
+xopm MIP MIN MOP MON MCMC IBM1 VDD VSS opamp
+xcmfbm MOP MON VCM MCMC IBM2 VDD VSS cmfb
+xsop MBP VDD MOP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xson MBN VDD MON VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmcp1 MXP MBN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xmcp2 MXP MBN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xmcp3 MXP MBN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xmcp4 MXP MBN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xmcn1 MXN MBP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xmcn2 MXN MBP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xmcn3 MXN MBP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xmcn4 MXN MBP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+vmxp MXP CMB 0
+vmxn MXN CMB 0
+cmop MOP VSS 120f
+cmon MON VSS 120f
+
 * one 5 pF capacitor unit of the integrators, and the two lead resistors
 vcap CAPT 0 dc 0.3 ac 1
 xcap CAPT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -100,13 +121,15 @@ wrdata model_taps.txt v(VB) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7) v(T8
 * each quad's output current against its differential input, then against its output
 dc vvd -0.4 0.4 0.02
 wrdata model_quad_in.txt i(eop0)-i(eon0) i(eop16)-i(eon16) i(eop32)-i(eon32) i(eop40)-i(eon40) i(eop48)-i(eon48) i(eop63)-i(eon63)
-dc vvx -0.02 0.02 0.01
+dc vvx -0.1 0.1 0.01
 wrdata model_quad_out.txt i(eop0)-i(eon0) i(eop16)-i(eon16) i(eop32)-i(eon32) i(eop40)-i(eon40) i(eop48)-i(eon48) i(eop63)-i(eon63)
 
 * gate capacitance that a quad terminal carries, and the op-amp and capacitor by ac
 ac dec 20 10 1g
 let aol = (v(OOP)-v(OON))/(v(OIP)-v(OIN))
 wrdata model_opamp.txt aol
+let aolm = (v(MOP)-v(MON))/(v(MIP)-v(MIN))
+wrdata model_opamp_master.txt aolm
 let ycap = i(vcap)
 let yterm = i(einp)
 let yopamp = i(vinp)

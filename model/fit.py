@@ -17,6 +17,7 @@ CAP_UNITS = 4
 DRIVE = 0.5
 AC_AT = 200e3
 MID_BAND = 1e6
+OPAMP_NAMES = ["gain", "unity_hz", "zero_hz", "pole2_hz", "pole3_hz"]
 
 
 def taps(path):
@@ -42,13 +43,19 @@ def quad_sweeps(path_in, path_out):
         raise ModelError(f"{path_in}: fewer than 3 points between {FIT_LOW} and {FIT_HIGH} V")
     outputs = measure.read_columns(path_out, 2 * len(QUAD_CODES))
     vx = outputs[0]
+    if len(vx) < 5 or not np.allclose(vx, -vx[::-1], atol=1e-9):
+        raise ModelError(f"{path_out}: the output sweep is not symmetric about zero or has fewer than 5 points")
     for n, code in enumerate(QUAD_CODES):
         current = columns[2 * n + 1]
         odd = (current - current[::-1]) / 2
         slope, g = np.polyfit(v[positive] ** 2, odd[positive] / v[positive], 1)
         if g <= 0:
             raise ModelError(f"quad at code {code} passes G = {g:.3g} S, not a positive conductance")
-        load = -np.polyfit(vx, outputs[2 * n + 1], 1)[0]
+        # odd part of the output sweep, linear and cubic, so that neither an offset nor the
+        # sweep's ends bias the slope
+        reflected = outputs[2 * n + 1]
+        odd_out = (reflected - reflected[::-1]) / 2
+        load = -np.polyfit(vx, odd_out, 3)[-2]
         if load <= g:
             raise ModelError(f"quad at code {code}: r G = {load:.3g} S is not above G = {g:.3g} S")
         fitted[code] = {"g": g, "cubic": slope / g, "r": load / g}
@@ -104,7 +111,8 @@ def parameters(folder, printed, corner):
     try:
         tap = taps(folder / "model_taps.txt")
         quads = quad_sweeps(folder / "model_quad_in.txt", folder / "model_quad_out.txt")
-        gain, unity, zero, pole2, pole3 = opamp(folder / "model_opamp.txt")
+        filter_amp = opamp(folder / "model_opamp.txt")
+        master_amp = opamp(folder / "model_opamp_master.txt")
         unit, terminal, opamp_input = admittances(folder / "model_admittance.txt")
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
@@ -130,11 +138,8 @@ def parameters(folder, printed, corner):
         load_ratio=float(r_offset + r_slope / tap[LOAD_CODE]),
         load_ratio_slope=float(r_slope),
         terminal_cap=float(terminal),
-        opamp_gain=float(gain),
-        opamp_unity_hz=float(unity),
-        opamp_zero_hz=float(zero),
-        opamp_pole2_hz=float(pole2),
-        opamp_pole3_hz=float(pole3),
+        **{f"opamp_{name}": float(value) for name, value in zip(OPAMP_NAMES, filter_amp)},
+        **{f"master_opamp_{name}": float(value) for name, value in zip(OPAMP_NAMES, master_amp)},
         opamp_input_cap=float(opamp_input),
         capacitance=float(CAP_UNITS * unit),
         lead1=float(printed["rz1_ohm"]),

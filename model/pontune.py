@@ -49,11 +49,16 @@ class Parameters:
     load_ratio: float          # r = (g1 + g2) / G, what a quad terminal sees against G
     load_ratio_slope: float    # dr/d(1/dV), since r = 1 + 2 Vov / dV
     terminal_cap: float        # gate capacitance on one quad terminal (F)
-    opamp_gain: float          # open-loop DC gain
+    opamp_gain: float          # open-loop DC gain, loaded as in the filter
     opamp_unity_hz: float      # mid-band unity-gain frequency, gain times frequency at 1 MHz
     opamp_zero_hz: float       # the Miller zero left by the zero resistor
     opamp_pole2_hz: float      # second pole
     opamp_pole3_hz: float      # third pole
+    master_opamp_gain: float       # the same, loaded as in the master: capacitors only, no quad
+    master_opamp_unity_hz: float
+    master_opamp_zero_hz: float
+    master_opamp_pole2_hz: float
+    master_opamp_pole3_hz: float
     opamp_input_cap: float     # op-amp input capacitance per side (F)
     capacitance: float         # integrating capacitor per side (F), four MIM units
     lead1: float               # lead resistor of integrator 1 (ohm)
@@ -75,8 +80,9 @@ class Parameters:
                     raise ModelError("taps must rise with the code")
             elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ModelError(f"{item.name} is not a finite number: {value!r}")
-        positive = ["ucox", "load_ratio", "terminal_cap", "opamp_gain", "opamp_unity_hz", "opamp_zero_hz", "opamp_pole2_hz", "opamp_pole3_hz",
-                    "opamp_input_cap", "capacitance", "lead1", "lead2", "va", "vb"]
+        positive = ["ucox", "load_ratio", "terminal_cap", "opamp_gain", "opamp_unity_hz", "opamp_zero_hz",
+                    "opamp_pole2_hz", "opamp_pole3_hz", "master_opamp_gain", "master_opamp_unity_hz",
+                    "master_opamp_zero_hz", "master_opamp_pole2_hz", "master_opamp_pole3_hz", "opamp_input_cap", "capacitance", "lead1", "lead2", "va", "vb"]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive: {getattr(self, name)!r}")
@@ -126,32 +132,50 @@ def quad_current(g, v, cubic):
 
 # op-amp
 
-def opamp_gain(p, s):
+@dataclass
+class OpAmp:
+    gain: float
+    unity_hz: float
+    zero_hz: float
+    pole2_hz: float
+    pole3_hz: float
+
+
+def filter_opamp(p):
+    return OpAmp(p.opamp_gain, p.opamp_unity_hz, p.opamp_zero_hz, p.opamp_pole2_hz, p.opamp_pole3_hz)
+
+
+def master_opamp(p):
+    return OpAmp(p.master_opamp_gain, p.master_opamp_unity_hz, p.master_opamp_zero_hz, p.master_opamp_pole2_hz,
+                 p.master_opamp_pole3_hz)
+
+
+def opamp_gain(amp, s):
     """A0 with its dominant pole at wt / A0, then the zero and two poles above the unity-gain frequency."""
-    dominant = 2 * math.pi * p.opamp_unity_hz / p.opamp_gain
-    zero = 2 * math.pi * p.opamp_zero_hz
-    second = 2 * math.pi * p.opamp_pole2_hz
-    third = 2 * math.pi * p.opamp_pole3_hz
-    return p.opamp_gain * (1 + s / zero) / ((1 + s / dominant) * (1 + s / second) * (1 + s / third))
+    dominant = 2 * math.pi * amp.unity_hz / amp.gain
+    zero = 2 * math.pi * amp.zero_hz
+    second = 2 * math.pi * amp.pole2_hz
+    third = 2 * math.pi * amp.pole3_hz
+    return amp.gain * (1 + s / zero) / ((1 + s / dominant) * (1 + s / second) * (1 + s / third))
 
 
-def opamp_states(p):
+def opamp_states(amp):
     """The same gain as states z' = A z + B v, vO = C z.
 
     y is the dominant pole's output, w the section (1 + s/wz) / (1 + s/w2) after it, written as
     w = k y + (1 - k) u with u' = w2 (y - u), and vO the third pole after w.
     """
-    w1 = 2 * math.pi * p.opamp_unity_hz / p.opamp_gain
-    w2 = 2 * math.pi * p.opamp_pole2_hz
-    w3 = 2 * math.pi * p.opamp_pole3_hz
-    k = p.opamp_pole2_hz / p.opamp_zero_hz
+    w1 = 2 * math.pi * amp.unity_hz / amp.gain
+    w2 = 2 * math.pi * amp.pole2_hz
+    w3 = 2 * math.pi * amp.pole3_hz
+    k = amp.pole2_hz / amp.zero_hz
     # states y, u, vO
     a = np.array([
         [-w1, 0.0, 0.0],
         [w2, -w2, 0.0],
         [w3 * k, w3 * (1 - k), -w3],
     ])
-    b = np.array([w1 * p.opamp_gain, 0.0, 0.0])
+    b = np.array([w1 * amp.gain, 0.0, 0.0])
     c = np.array([0.0, 0.0, 1.0])
     return a, b, c
 
@@ -197,7 +221,7 @@ def response(p, f, frequency):
     quads take their inputs crossed.
     """
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    a = opamp_gain(p, s)
+    a = opamp_gain(filter_opamp(p), s)
     ct = p.terminal_cap
     y1 = 1 / (p.lead1 + 1 / (s * f.c1))
     y2 = 1 / (p.lead2 + 1 / (s * f.c2))
@@ -271,7 +295,7 @@ def master_output(p, code, error=0.0):
     c_az = AUTO_ZERO_CAP * p.capacitance / 20e-12
     share = c_az / (c_az + p.opamp_input_cap)
     c_x = p.terminal_cap + WIRE_CAP + c + c_az * (1 - share)
-    a, b, out = opamp_states(p)
+    a, b, out = opamp_states(master_opamp(p))
     m = np.zeros((4, 4))
     m[0, 0] = (-r * g - c * (out @ b) * share) / c_x
     m[0, 1:] = -c * (out @ a) / c_x

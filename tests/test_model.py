@@ -19,7 +19,9 @@ def ideal(**changes):
     values = dict(
         corner="tt", ucox=270e-6, ucox_slope=0.0, cubic=0.0, load_ratio=5.0, load_ratio_slope=0.0,
         terminal_cap=1e-21, opamp_gain=1e9, opamp_unity_hz=1e15, opamp_zero_hz=1e18,
-        opamp_pole2_hz=1e17, opamp_pole3_hz=1e17, opamp_input_cap=1e-21, capacitance=20e-12,
+        opamp_pole2_hz=1e17, opamp_pole3_hz=1e17, master_opamp_gain=1e9, master_opamp_unity_hz=1e15,
+        master_opamp_zero_hz=1e18, master_opamp_pole2_hz=1e17, master_opamp_pole3_hz=1e17,
+        opamp_input_cap=1e-21, capacitance=20e-12,
         lead1=1e-6, lead2=1e-6, va=0.1, vb=0.127, taps=[0.066 * 1.02 ** k for k in range(64)],
     )
     values.update(changes)
@@ -73,7 +75,7 @@ def test_master_ramp_of_an_ideal_integrator():
 
 
 def test_finite_op_amp_loses_ramp_by_r_g_over_c_wt():
-    p = ideal(opamp_gain=1e6, opamp_unity_hz=20e6)
+    p = ideal(master_opamp_gain=1e6, master_opamp_unity_hz=20e6)
     g = model.conductance(p, 37)
     ideal_output = p.va * g * model.PERIOD / p.capacitance
     loss = 1 - model.master_output(p, 37) / ideal_output
@@ -147,7 +149,7 @@ def write_sweeps(folder, g, cubic, r):
     for code in fit.QUAD_CODES:
         columns += [v, g[code] * v * (1 + cubic * v * v)]
     np.savetxt(folder / "in.txt", np.column_stack(columns))
-    vx = np.array([-0.02, -0.01, 0.0, 0.01, 0.02])
+    vx = np.round(np.arange(-0.1, 0.1001, 0.01), 6)
     columns = []
     for code in fit.QUAD_CODES:
         columns += [vx, -r * g[code] * vx]

@@ -34,7 +34,7 @@ FULL_SCALE_MVPP = 400.0
 MAX_PNG_BYTES = 60_000
 VALUE_FIELDS = ["row", "where", "value", "unit", "netlist"]
 THD_FIELDS = ["source", "corner", "output_mvpp", "thd_db"]
-YIELD_FIELDS = ["instance", "code", "corner_khz"]
+YIELD_FIELDS = ["corner", "instance", "code", "corner_khz"]
 UNITS = {"uA": "µA", "uVrms": "µVrms", "us": "µs", "deg": "°"}
 
 # row of values.csv, parameter, conditions
@@ -117,6 +117,9 @@ def read_table(path, fields, hint=""):
     with path.open(newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
+        # a generated file opens with comment lines that name its generator
+        while header and header[0].startswith("#"):
+            header = next(reader, None)
         if header != fields:
             raise DatasheetError(f"{path}: header {header}, expected {','.join(fields)}")
         for cells in reader:
@@ -599,9 +602,10 @@ def yield_data(path):
     instances = []
     names = set()
     for line, cells in read_table(path, YIELD_FIELDS, ": run make model first"):
-        if cells["instance"] in names:
-            raise DatasheetError(f"{path}:{line}: instance {cells['instance']} appears twice")
-        names.add(cells["instance"])
+        key = (cells["corner"], cells["instance"])
+        if key in names:
+            raise DatasheetError(f"{path}:{line}: instance {cells['instance']} at {cells['corner']} appears twice")
+        names.add(key)
         code = number(cells["code"], path, line)
         if code != int(code) or not 0 <= code <= LAST_CODE:
             raise DatasheetError(f"{path}:{line}: code {cells['code']} is not one of 0 to {LAST_CODE}")

@@ -119,7 +119,9 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
 ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Magic and KLayout (for the drawn
-core) and the SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS
+core), OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (for the logic's flow), the
+SKY130 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest (matplotlib for the datasheet's
+plots), which `make setup` installs from requirements.txt. Only a `signoff run` whose last line is SIGNOFF PASS
 is signed off. A run that ends SIGNOFF OPEN has every failure on the list in signoff/pending.
 
 | target | what it does |
@@ -134,6 +136,7 @@ is signed off. A run that ends SIGNOFF OPEN has every failure on the list in sig
 | `make logic-bench` | the self-checking testbench of the calibration logic |
 | `make flow` | the calibration logic through the stock OpenROAD flow, to a routed layout under build/flow |
 | `make tables-logic` | the logic bench's comparator tables, from the model's parameters at each corner |
+| `make model` | the model bench at each corner, its fitted parameters into model/params, the THD sweeps and the 200-instance trim yield into doc/model, then the logic bench's tables |
 
 ## Pins
 
@@ -158,8 +161,9 @@ is signed off. A run that ends SIGNOFF OPEN has every failure on the list in sig
 | layout/ | the script that draws integrator 1, and the one that pictures it |
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | benches/ | the sign-off benches (ngspice decks and the scripts that run them), block benches in benches/blocks/ |
-| model/ | measurement code used by the benches |
-| tools/ | generators of the tap string and the selector tree, the table writer and the datasheet writer |
+| model/ | the Python model of the filter, master and search (pontune.py), its fit to the block runs (fit.py), its parameters at each corner (params/), and the measurement code used by the benches |
+| tools/ | generators of the tap string, the selector tree and the logic bench's tables, the model's records, the table writer and the datasheet writer |
+| flow/ | the stock OpenROAD flow of the calibration logic: its script, configuration and constraints |
 | signoff/ | the configurations of the whole circuit (pontune.toml) and of the drawn core (integrator1.toml), the copied limits and the pending list |
 | tests/ | pytest cases, and the planted faults in tests/faults/ |
 | doc/ | datasheet and its plots, design review table and design notes |
