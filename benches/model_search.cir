@@ -2,7 +2,7 @@ pontune trim search on transistors: the calibration side of the core with the lo
 * Supply ramp over 5 us and RST_N released 5 us later. The master must wake in a transient,
 * because its auto-zero loop has a second operating point with the outputs stuck. The string
 * with its filter load on T32 needs the 5 us at slow_cold: released after 1 us, the first trial
-* sees the taps 0.4 mV low and Vo 0.2% low.
+* sees the taps 0.8 mV low and Vo 0.4% low.
 .param trel=10u
 vsup VDD 0 pwl(0 0 5u {vdd})
 vss VSS 0 0
@@ -85,6 +85,8 @@ bvod VOD 0 V = v(MOP) - v(MON)
 bvbd VBD 0 V = v(VBP) - v(VBN)
 bmcode MCODE 0 V = 32*(v(MC5) > 0.5*vdd) + 16*(v(MC4) > 0.5*vdd) + 8*(v(MC3) > 0.5*vdd) + 4*(v(MC2) > 0.5*vdd) + 2*(v(MC1) > 0.5*vdd) + (v(MC0) > 0.5*vdd)
 
+* The step limit of the cal bench. At 30 ns the last trial's Vo moves 0.1%, and at 200 ns its
+* decision flips at tt.
 .tran 10n {trel+29.5u} 0 20n
 .meas tran t_release when v(RST_N)={0.5*vdd} rise=1
 .meas tran t_busy when v(BUSY)={0.5*vdd} fall=1 from={trel+1u}

@@ -80,14 +80,12 @@ def model_benches(corners, name):
 def transistor_thd():
     """The transistor THD bench at three output amplitudes at tt."""
     out = OUT / "thd_tt"
-    signoff("thd", "--corner", "tt", "--samples", "0", "-j", str(len(TRANSISTOR_AMPLITUDES_MVPP)),
+    # the thd bench's own row at the input common-mode ends runs too, at each amplitude
+    signoff("thd", "--corner", "tt", "--samples", "0", "-j", str(3 * len(TRANSISTOR_AMPLITUDES_MVPP)),
             "--at", "output_mvpp=" + ",".join(str(a) for a in TRANSISTOR_AMPLITUDES_MVPP), "--out", str(out))
     rows = []
     for amplitude in TRANSISTOR_AMPLITUDES_MVPP:
-        found = list((out / "spec" / "thd").glob(f"tt*output_mvpp_{amplitude}*/command.log"))
-        if len(found) != 1:
-            sys.exit(f"no single THD run at {amplitude} mVpp under {out}")
-        printed = figures(found[0])
+        printed = figures(out / "spec" / "thd" / f"tt_output_mvpp_{float(amplitude)}" / "command.log")
         rows.append(("transistor", "tt", printed["output_mvpp"], printed["thd_db"]))
     return rows
 
