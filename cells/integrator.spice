@@ -3,7 +3,17 @@
 * DRVP, DRVN are the op-amp outputs and OUTP, OUTN everything they drive. The level above joins
 * them, and the stability bench breaks the loop between them.
 xop VGP VGN DRVP DRVN CMC IBOP VDD VSS opamp
-xcmfb OUTP OUTN VCM CMC IBCM VDD VSS cmfb
+
+* CMFB input through a resistive average
+* Each CMFB pair alone rectifies the 100 mV swing of its output, and the 40 kHz common mode that
+* the loop then drives onto the filter output upsets the cancellation of the feedback and input
+* quads' third harmonic at the low end of the input common-mode range. The capacitors keep the
+* average flat up to the common-mode crossover.
+xrcsp OUTP CMS VSS sky130_fd_pr__res_high_po w=0.5 l=229 $ 150 kOhm
+xrcsn OUTN CMS VSS sky130_fd_pr__res_high_po w=0.5 l=229 $ matches xrcsp
+xccsp OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, well over the pair gates on CMS
+xccsn OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matches xccsp
+xcmfb CMS CMS VCM CMC IBCM VDD VSS cmfb
 
 * 20 pF a side, four 5 pF units (2 fF/um2, 50 x 50 um), bottom plate toward the op-amp output
 xcp1 VGP ZN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -36,4 +46,5 @@ cw9 IBCM VSS 20f
 cw10 VCM VSS 20f
 cw11 ZP VSS 30f
 cw12 ZN VSS 30f
+cw13 CMS VSS 30f
 .ends integrator

@@ -254,4 +254,7 @@ on the schematic; the whole-run figures are in the README's table.
        master's dead state (its op-amp with outputs at VDD), which the transient benches never
        reach, so that one loop was not measured there. THD at slow_cold: -59.2 dB at VCM +
        50 mV, -53.3 dB at VCM - 50 mV (limit -54), where integrator 1's output carries -45 dB
-       of third harmonic while the input is clean (-69.7 dB).
+       of third harmonic while the input is clean (-69.7 dB). Later answered by linear
+       common-mode sensing in integrator 2 (design note on THD at the low end of the input
+       common-mode range): thd at slow_cold gives -55.3 dB at VCM - 50 mV and -60.5 dB at
+       VCM + 50 mV, integrator 1 extracted.
