@@ -53,9 +53,9 @@ def figures(log):
 
 
 def signoff(*arguments):
-    done = subprocess.run(["signoff", "sim", CONFIG, *arguments], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.exit(f"signoff sim {' '.join(arguments)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    """signoff sim, whose exit status also reports rows missed, which a sweep past full scale must
+    miss; each run's own log is read and checked instead."""
+    return subprocess.run(["signoff", "sim", CONFIG, *arguments], cwd=ROOT, capture_output=True, text=True)
 
 
 def model_benches(corners, name):
@@ -81,11 +81,13 @@ def transistor_thd():
     """The transistor THD bench at three output amplitudes at tt."""
     out = OUT / "thd_tt"
     # the thd bench's own row at the input common-mode ends runs too, at each amplitude
-    signoff("thd", "--corner", "tt", "--samples", "0", "-j", str(3 * len(TRANSISTOR_AMPLITUDES_MVPP)),
+    done = signoff("thd", "--corner", "tt", "--samples", "0", "-j", str(3 * len(TRANSISTOR_AMPLITUDES_MVPP)),
             "--at", "output_mvpp=" + ",".join(str(a) for a in TRANSISTOR_AMPLITUDES_MVPP), "--out", str(out))
     rows = []
     for amplitude in TRANSISTOR_AMPLITUDES_MVPP:
         printed = figures(out / "spec" / "thd" / f"tt_output_mvpp_{float(amplitude)}" / "command.log")
+        if "thd_db" not in printed or "output_mvpp" not in printed:
+            sys.exit(f"the THD run at {amplitude} mVpp printed no thd_db:\n{done.stdout[-2000:]}{done.stderr[-1000:]}")
         rows.append(("transistor", "tt", printed["output_mvpp"], printed["thd_db"]))
     return rows
 
