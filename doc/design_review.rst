@@ -258,3 +258,60 @@ on the schematic; the whole-run figures are in the README's table.
        common-mode sensing in integrator 2 (design note on THD at the low end of the input
        common-mode range): thd at slow_cold gives -55.3 dB at VCM - 50 mV and -60.5 dB at
        VCM + 50 mV, integrator 1 extracted.
+
+Fourth review
+-------------
+
+The model, the transistors' own trim search beside it, the logic's flow and the change to
+integrator 2's common-mode feedback were reviewed in the same way once they ran. Figures come
+from the model bench (benches/model.py) and the thd bench through ``signoff sim``, integrator 1
+extracted, unless a row says otherwise; the whole-run figures are in the README's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - U1
+     - The codes step the corner by 2%, the model_agreement limit, so a model that picks a
+       code one below the transistors' fails the row even where its corner at each code is
+       right. The model's master must then match the transistors' Vo against Vb to a fraction
+       of a percent, where the op-amp alone takes 5 to 9% off the ramp.
+     - high
+     - The master is modelled in time with the op-amp's measured gain (a dominant pole at the
+       mid-band wt, then a zero and two poles), the quad's r G load and the auto-zero
+       capacitor. The op-amp is measured under the master's own load (design note on the
+       op-amp's load in the model).
+     - The model bench prints each trial's Vo - Vb on both sides. Codes equal at tt, slow_cold
+       and fast_hot; trial margins within 0.6% of Vb (records of ``make model``).
+   * - U2
+     - The transistors' search ran on the whole circuit in 6 CPU-minutes a corner, too long to
+       run beside the cal bench in CI, and a reduced bench without the filter moved Vo by up to
+       0.3% through the string's settling.
+     - medium
+     - The search bench runs the calibration side alone with the filter's measured load on VB,
+       VCM and tap T32 (design note on the search bench's filter load).
+     - Same six decisions and codes as the whole cal run at the three corners, Vo within 0.14%,
+       about 70 CPU-seconds a corner.
+   * - U3
+     - At the low end of the input common-mode range, slow_cold missed THD (-53.3 dB): integrator
+       2's CMFB pairs rectified the output swing, and the common mode that the loop drove onto
+       the output upset the cancellation of the input and feedback quads' third harmonic.
+     - high
+     - Integrator 2's CMFB reads the output common mode through a resistive average (2 x 150
+       kOhm, each bypassed by 0.5 pF). Integrator 1 and its layout are unchanged (design note
+       on THD at the low end of the input common-mode range).
+     - Own row thd_input_cm: -55.3 dB at VCM - 50 mV, -60.5 dB at VCM + 50 mV (slow_cold);
+       stab at slow_cold and fast_hot at least 62.2 deg differential, 68.0 deg common mode.
+   * - U4
+     - The flow's stock report gives one worst slack over both corners, so a miss at one corner
+       could hide behind the other's figure, and make lvs fails as installed.
+     - low
+     - A hook after the final report writes each corner's worst setup and hold slack; the flow
+       bench reads both and says that LVS is not run.
+     - flow.setup_slack_ns and flow.hold_slack_ns, the worst of slow and fast; report readers
+       tested on own excerpts (tests/test_flow.py).

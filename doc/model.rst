@@ -56,9 +56,14 @@ Mismatch. Each instance draws the VT of every quad device from the kit's figure 
 nfet_01v8_lvt (5.46 mV um over sqrt(W L)). Each device is a series pair of 20.3 x 14.7 um
 halves, and G takes half the sum of four devices, so sigma(G)/G = sigma(VT) / (sqrt(2) dV) for
 one half's sigma(VT). The four filter quads and the master's quad draw independently. The MIM
-capacitors draw 4.7e-3 / sqrt(W L) per 50 x 50 um unit, four units a side. The comparator's
-offset is the 0.18 mV sigma measured on its transistors (benches/blocks/strongarm_offset.sp,
-30 samples at tt), since its auto-zero leaves no figure that the kit gives directly. The ladder's
+capacitors draw 4.7e-3 / sqrt(W L) per 50 x 50 um unit, four units a side. Every res_high_po of
+the tap string draws its body (2.06e-2 / sqrt(W L)) and head (6.3e-2 / sqrt(W)) from the kit's
+figures, read from cells/string.spice, and I_S draws from its two mirrors (sqrt(2) sigma(VT)
+2/Vov, with the sizes of the bias cell, 1.2% in all). The string and I_S move every tap for the
+master and the filter alike, so they decide which code an instance lands on but not the error
+between the two; without them every instance would land on the nominal code. The comparator's
+offset is the 0.18 mV sigma measured on its transistors (benches/blocks/strongarm_offset.sp, 30
+samples at tt), since its auto-zero leaves no figure that the kit gives directly. The ladder's
 resistor mismatch and the master op-amp's residual offset are not drawn.
 
 Model bench
@@ -86,7 +91,13 @@ rest is the op-amp's in-circuit load, which differs between the two integrators 
 takes integrator 2's for both.
 
 The model's THD has only the quads' cubic term, so it runs below the transistors' at low
-amplitude, where the op-amps and the common-mode loop set what is left, and within a dB or two at
-400 mVpp. The yield run quantises to codes 2% apart, so its spread is set by where the threshold
-falls between two codes more than by mismatch: at a corner where the threshold sits near a code
-the instances split between two codes, and the spread doubles.
+amplitude, where the op-amps and the common-mode loop set what is left, and close to them from
+400 mVpp up.
+
+The trimmed corner's spread is set by where the search's threshold falls between two codes 2%
+apart, more than by the error between master and filter. The first yield run drew only the quads,
+capacitors and comparator, and every instance landed on the nominal code with a sigma of 0.2 to
+0.3%, while the transistor samples of the whole run spread over two codes and 199.8 to 204.8 kHz.
+The transistors' own samples showed why: at a fixed code their filter corner moved by up to 1.5%,
+which only something common to master and filter can do, and I_S and the tap string are that.
+With those drawn, the model's instances spread over several codes as the transistors' do.

@@ -5,7 +5,7 @@ Voltages are differential and admittances are per side, so each equation reads a
 
 import json
 import math
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -27,11 +27,21 @@ HALF_LENGTH = 14.7
 # hold cycle to the strobe, and the preamplifier's 130 ns of offset storage
 DECISION_TIME = PERIOD + 0.5 * PERIOD + 130e-9
 
-# kit mismatch (sigma of VT is A / sqrt(W L)) and the measured comparator offset
-AVT_NFET_LVT = 5.46e-3 * 1e-6
-MIM_MATCH = 4.7e-3 * 1e-6
+# kit mismatch (sigma of VT is A / sqrt(W L), in V and um) and the measured comparator offset
+AVT_NFET_LVT = 5.46e-3
+AVT_PFET_LVT = 10.9e-3
+MIM_MATCH = 4.7e-3          # per sqrt(W L) of one capacitor
 MIM_UNIT_SIDE = 50.0
+POLY_BODY_MATCH = 2.06e-2   # res_high_po body, per sqrt(W L)
+POLY_HEAD_MATCH = 6.3e-2    # res_high_po head, per sqrt(W)
+POLY_SHEET = 325.0          # ohm/sq
+POLY_HEAD = 345.8           # ohm um, one head a resistor as the kit models it
 COMPARATOR_OFFSET_SIGMA = 0.18e-3
+
+# I_S: the NMOS mirror from IREF (5/10 um pairs, 10 uA, Vov about 0.38 V at uCox 270 uA/V^2) and
+# the PMOS mirror (200/4 um pairs, Vov near 0.1 V as sized); sigma(I)/I = sqrt(2) sigma(VT) 2 / Vov
+MIRRORS = [(AVT_NFET_LVT, 5.0, 10.0, 0.38), (AVT_PFET_LVT, 200.0, 4.0, 0.1)]
+STRING = Path(__file__).resolve().parent.parent / "cells" / "string.spice"
 
 
 class ModelError(ValueError):
@@ -369,25 +379,78 @@ def thd_db(p, code, output_vpp, tone=20e3, periods=6, steps=400):
 
 def quad_sigma(p, code, width):
     """sigma(G)/G of a quad: each device is a series pair of halves, and G takes half the sum of four."""
-    half = AVT_NFET_LVT / math.sqrt(width * 1e-6 * HALF_LENGTH * 1e-6)
+    half = AVT_NFET_LVT / math.sqrt(width * HALF_LENGTH)
     return half / math.sqrt(2) / p.taps[code]
 
 
-def draw_instance(rng):
-    """Unit normal draws for one instance: four filter quads, the master quad, two capacitors, the comparator."""
-    return {name: rng.standard_normal() for name in ("g_in", "g_q", "g_fb", "g_2", "master", "c1", "c2", "cm", "comparator")}
+def mirror_sigma():
+    """sigma(I_S)/I_S from the two mirrors between IREF and the string."""
+    return math.sqrt(sum((math.sqrt(2) * a / math.sqrt(w * l) * 2 / vov) ** 2 for a, w, l, vov in MIRRORS))
 
 
-def instance_corner(p, draw):
-    """Trimmed code and corner of one instance with its mismatch."""
-    cap_sigma = MIM_MATCH / (MIM_UNIT_SIDE * 1e-6) / 2
+def string_resistors(path=STRING):
+    """(from, to, R, sigma of R) of each res_high_po in the tap string, in the netlist's order."""
+    resistors = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("xr") or "res_high_po" not in line:
+            continue
+        size = dict(word.split("=") for word in words if "=" in word)
+        w, l = float(size["w"]), float(size["l"])
+        body = POLY_SHEET * l / w
+        head = POLY_HEAD / w
+        sigma = math.hypot(body * POLY_BODY_MATCH / math.sqrt(w * l), head * POLY_HEAD_MATCH / math.sqrt(w))
+        resistors.append((words[1], words[2], body + head, sigma))
+    if not resistors:
+        raise ModelError(f"{path} holds no res_high_po")
+    return resistors
 
-    def errors(code):
+
+def tap_resistances(resistors, errors):
+    """Resistance from the string's bottom to each tap T0 to T63, with relative errors on each resistor."""
+    segments = {}
+    for (a, b, r, _), error in zip(resistors, errors):
+        segments[(a, b)] = segments.get((a, b), 0.0) + 1 / (r * (1 + error))
+    taps = []
+    node, total = "BOT", 0.0
+    following = {a: (b, 1 / g) for (a, b), g in segments.items()}
+    while node in following and len(taps) < CODES:
+        node, r = following[node]
+        total += r
+        if node == f"T{len(taps)}":
+            taps.append(total)
+    if len(taps) != CODES:
+        raise ModelError(f"the string reaches {len(taps)} taps from BOT, not {CODES}")
+    return np.array(taps)
+
+
+def draw_instance(rng, resistors):
+    """Unit normal draws for one instance: four filter quads, the master quad, two capacitors, the
+    comparator, I_S, and one for each string resistor."""
+    draw = {name: rng.standard_normal() for name in ("g_in", "g_q", "g_fb", "g_2", "master", "c1", "c2", "cm", "comparator", "mirror")}
+    draw["string"] = rng.standard_normal(len(resistors))
+    return draw
+
+
+def instance_corner(p, draw, resistors):
+    """Trimmed code and corner of one instance with its mismatch.
+
+    I_S and the string's resistors move every tap for the master and the filter alike, so they
+    shift which code the search lands on; the quads, capacitors and comparator set the error
+    between the master and the filter.
+    """
+    cap_sigma = MIM_MATCH / MIM_UNIT_SIDE / 2
+    nominal = tap_resistances(resistors, np.zeros(len(resistors)))
+    errors = draw["string"] * np.array([sigma / r for _, _, r, sigma in resistors])
+    scale = tap_resistances(resistors, errors) / nominal * (1 + draw["mirror"] * mirror_sigma())
+    q = replace(p, taps=[float(tap * factor) for tap, factor in zip(p.taps, scale)])
+
+    def filter_errors(code):
         return {
-            "g_in": draw["g_in"] * quad_sigma(p, code, WIDTH_G),
-            "g_q": draw["g_q"] * quad_sigma(p, code, WIDTH_Q),
-            "g_fb": draw["g_fb"] * quad_sigma(p, code, WIDTH_G),
-            "g_2": draw["g_2"] * quad_sigma(p, code, WIDTH_G),
+            "g_in": draw["g_in"] * quad_sigma(q, code, WIDTH_G),
+            "g_q": draw["g_q"] * quad_sigma(q, code, WIDTH_Q),
+            "g_fb": draw["g_fb"] * quad_sigma(q, code, WIDTH_G),
+            "g_2": draw["g_2"] * quad_sigma(q, code, WIDTH_G),
             "c1": draw["c1"] * cap_sigma,
             "c2": draw["c2"] * cap_sigma,
         }
@@ -395,8 +458,8 @@ def instance_corner(p, draw):
     offset = draw["comparator"] * COMPARATOR_OFFSET_SIGMA
 
     def decide(code):
-        master = draw["master"] * quad_sigma(p, code, WIDTH_G) - draw["cm"] * cap_sigma
-        return decision(p, code, master, offset)
+        master = draw["master"] * quad_sigma(q, code, WIDTH_G) - draw["cm"] * cap_sigma
+        return decision(q, code, master, offset)
 
     code = search(decide)
-    return code, corner_hz(p, code, errors(code))
+    return code, corner_hz(q, code, filter_errors(code))

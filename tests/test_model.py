@@ -187,3 +187,49 @@ def test_opamp_fit_of_a_single_pole(tmp_path):
 def test_opamp_fit_refuses_a_garbled_file():
     with pytest.raises(Exception):
         fit.opamp(CASES / "garbled_opamp.txt")
+
+
+# mismatch
+
+def test_string_taps_step_by_two_percent():
+    resistors = model.string_resistors()
+    taps = model.tap_resistances(resistors, np.zeros(len(resistors)))
+    steps = taps[1:] / taps[:-1]
+    assert np.all(np.abs(steps - 1.02) < 0.004)
+    assert taps[63] / taps[0] == pytest.approx(1.02 ** 63, rel=0.02)
+
+
+def test_string_errors_scale_the_taps():
+    resistors = model.string_resistors()
+    nominal = model.tap_resistances(resistors, np.zeros(len(resistors)))
+    assert model.tap_resistances(resistors, np.full(len(resistors), 0.01)) / nominal == pytest.approx(1.01, rel=1e-9)
+    # an error on the bottom resistor moves the low taps most
+    errors = np.zeros(len(resistors))
+    errors[0] = 0.03
+    moved = model.tap_resistances(resistors, errors) / nominal - 1
+    assert moved[0] > moved[63] > 0
+
+
+def test_string_netlist_missing_or_empty_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.string_resistors(tmp_path / "none.spice")
+    (tmp_path / "empty.spice").write_text("* nothing\n")
+    with pytest.raises(ModelError):
+        model.string_resistors(tmp_path / "empty.spice")
+
+
+def test_quad_sigma_follows_area_and_control_voltage():
+    p = ideal()
+    assert model.quad_sigma(p, 10, model.WIDTH_G) == pytest.approx(
+        5.46e-3 / math.sqrt(20.3 * 14.7) / math.sqrt(2) / p.taps[10])
+    assert model.quad_sigma(p, 10, 4 * model.WIDTH_G) == pytest.approx(model.quad_sigma(p, 10, model.WIDTH_G) / 2)
+
+
+def test_yield_instance_without_mismatch_is_the_nominal_trim():
+    p = ideal()
+    resistors = model.string_resistors()
+    draw = {name: 0.0 for name in ("g_in", "g_q", "g_fb", "g_2", "master", "c1", "c2", "cm", "comparator", "mirror")}
+    draw["string"] = np.zeros(len(resistors))
+    code, corner = model.instance_corner(p, draw, resistors)
+    assert code == model.trim(p)
+    assert corner == pytest.approx(model.corner_hz(p, code))

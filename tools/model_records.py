@@ -104,10 +104,11 @@ def model_thd(params):
 
 def trim_yield(params):
     rows = []
+    resistors = model.string_resistors()
     for corner, p in params.items():
         rng = np.random.default_rng(SEED)
         for instance in range(INSTANCES):
-            code, corner_hz = model.instance_corner(p, model.draw_instance(rng))
+            code, corner_hz = model.instance_corner(p, model.draw_instance(rng, resistors), resistors)
             rows.append((corner, instance, code, round(corner_hz / 1e3, 3)))
     return rows
 
@@ -157,7 +158,8 @@ def summary(name, benches, thd_rows, yield_rows, whole):
     lines += ["=========  ==========  ============  ========", "",
               "Trim yield", "----------", "",
               f"{INSTANCES} instances a corner, seed {SEED}, drawn from the kit's mismatch figures (quad VT, "
-              "MIM capacitor ratio) and the comparator's offset, each trimmed by the model's search. "
+              "MIM capacitor ratio, the tap string's resistors and the mirrors that feed it I_S) and the "
+              "comparator's offset, each trimmed by the model's search. "
               "Every instance is in doc/model/trim_yield.csv.", "",
               "=========  ==========  ==========  ==========  ==========  ==========  ============",
               "corner     mean kHz    sigma %     least kHz   most kHz    codes       194-206 kHz",
