@@ -82,17 +82,20 @@ against the transistors', which the row model_agreement holds to 2%.
 Agreement
 ---------
 
-In the ``make model`` run named in the records, the model trims to the transistors' code at tt,
-slow_cold and fast_hot, and each trial's Vo - Vb agrees within about 0.6% of Vb. What is left of
-trim_error_pct is the filter: the model's corner at the transistors' code sits 0.4 to 0.8% below
-theirs. About 0.3% of that is integrator 1's layout, which the transistors see extracted and the
-model does not (at tt the schematic gives 201.10 kHz at code 37 against 201.65 extracted). The
-rest is the op-amp's in-circuit load, which differs between the two integrators while the model
-takes integrator 2's for both.
+In the ``make model`` run named in the records (commit ff5472a), the model trims to the
+transistors' code at tt, slow_cold and fast_hot (37, 33, 44), and each trial's Vo - Vb agrees
+within 0.6% of Vb. trim_error_pct is 0.57, 0.35 and 0.73%, and all of it is the filter: the
+model's corner at the transistors' code sits 0.4 to 0.8% below theirs (200.49 against
+201.63 kHz at tt). About 0.3% of that is integrator 1's layout, which the transistors see
+extracted and the model does not: at tt the schematic gives 201.10 kHz at code 37 against
+201.65 kHz extracted (model bench through ``signoff sim --schematic``). The rest is the op-amp's
+in-circuit load, which differs between the two integrators while the model takes integrator 2's
+for both.
 
-The model's THD has only the quads' cubic term, so it runs below the transistors' at low
-amplitude, where the op-amps and the common-mode loop set what is left, and close to them from
-400 mVpp up.
+The model's THD has only the quads' cubic term. At tt it gives -61.0 dB at 400 mVpp against
+the transistors' -60.7 dB, and -44.2 against -46.5 dB at 1 Vpp; at 100 mVpp it gives -85.3 dB
+where the transistors give -73.9 dB, since what is left there comes from the op-amps and the
+common-mode loops, which the model leaves out.
 
 The trimmed corner's spread is set by where the search's threshold falls between two codes 2%
 apart, more than by the error between master and filter. The first yield run drew only the quads,
@@ -100,4 +103,8 @@ capacitors and comparator, and every instance landed on the nominal code with a 
 0.3%, while the transistor samples of the whole run spread over two codes and 199.8 to 204.8 kHz.
 The transistors' own samples showed why: at a fixed code their filter corner moved by up to 1.5%,
 which only something common to master and filter can do, and I_S and the tap string are that.
-With those drawn, the model's instances spread over several codes as the transistors' do.
+With those drawn, the model's instances spread over codes 35 to 39 at tt with a sigma of 0.63%
+(0.69% at slow_cold, 0.57% at fast_hot), and all 600 stay within 194 to 206 kHz. The model's
+mean at tt (200.6 kHz) sits 1.3% below the mean of the five transistor samples (203.2 kHz),
+about what its corner at a fixed code sits below the transistors' (0.6%) plus the spread of
+five samples.

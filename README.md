@@ -106,6 +106,26 @@ ngspice's d_cosim keeps no logic state into a second analysis. The cal and range
 therefore run the whole circuit with the logic in a transient, read the code back from the CODE
 pins, and then sweep the filter in a second deck with that code on the core's code lines.
 
+## Model and logic flow
+
+The Python model (model/pontune.py, described in doc/model.rst) predicts the trimmed code and
+corner at a corner from short block runs at that corner: the quads' conductance and residual
+third-order term, the op-amp's gain under the filter's and under the master's load, the string's
+taps, the ladder's taps, the capacitors and the lead resistors. The model bench runs it in CI
+beside a trim search on the transistors (the calibration side of the core with the logic, then
+the filter's ac at the code found) and prints model.trim_error_pct, which model_agreement holds
+to 2%. `make model` records what is too long for CI in doc/model/records.rst: THD against output
+amplitude and a 200-instance trim yield at each corner. The logic bench's comparator answers come
+from the model's decision table at each corner (benches/logic_tables/, written by
+tools/decision_tables.py).
+
+The calibration logic goes through the stock OpenROAD flow on sky130hd by flow/run.sh, at the
+slow and fast corners with a 5% derate at 1 MHz; the flow bench prints its violations and worst
+slack. The flow's `make lvs` fails as installed and is not run.
+
+The datasheet (doc/datasheet.rst) is written by `make datasheet` from the last whole run and the
+model's records.
+
 ## Getting started
 
 Two commands do all the set-up on a fresh machine of this project's kind. The first runs the
