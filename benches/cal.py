@@ -16,8 +16,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import deck  # noqa: E402
 
 PERIOD = 1e-6
+RAMP = 20e-6
+SAMPLE_RAMP = 5e-6
 STOP = 97e-6
-POWER_UP_STOP = 63.5e-6
+# the power-up calibration ends 41 us after the ramp; the codes are read 2 us later
+POWER_UP_SPAN = 43.5e-6
 HOT = 125.0
 TARGET_KHZ = 200.0
 RECAL_MEASURE = re.compile(r"^\.meas tran (t_recal|t_busy_recal|r[0-5]) ")
@@ -32,8 +35,9 @@ def mismatch_sample():
     return ".param MC_MM_SWITCH=1" in Path(deck.environment()["header"]).read_text()
 
 
-def calibrate(recal):
-    text = deck.compose("cal_tran.cir", params={"tstop": f"{STOP if recal else POWER_UP_STOP:g}"})
+def calibrate(recal, ramp):
+    stop = STOP if recal else ramp + POWER_UP_SPAN
+    text = deck.compose("cal_tran.cir", params={"tstop": f"{stop:g}", "tramp": f"{ramp:g}"})
     if not recal:
         text = "\n".join(line for line in text.splitlines() if not RECAL_MEASURE.match(line)) + "\n"
     values = deck.run("cal_tran", text)
@@ -49,10 +53,12 @@ def calibrate(recal):
 
 
 def main():
-    # The RECAL calibration is a property of the sequence, shown at every corner. Mismatch samples
-    # run the power-up calibration alone, which keeps their CPU time to two thirds.
+    # The RECAL calibration is a property of the sequence, shown at every corner, as are the 20 us
+    # supply ramp and the corners before trim and at 125 C. Mismatch samples, which the
+    # trimmed corner alone judges, run the power-up calibration from a 5 us ramp, which keeps
+    # their CPU time near a half.
     recal = not mismatch_sample()
-    codes, cycles, supply = calibrate(recal)
+    codes, cycles, supply = calibrate(recal, RAMP if recal else SAMPLE_RAMP)
     code = codes[0]
     print(f"code = {code}")
     print(f"cycles_powerup = {cycles[0]}")
@@ -71,9 +77,10 @@ def main():
         print(f"corner_recal_khz = {recal_corner:.3f}")
     # The row takes the calibration that lands farther from 200 kHz.
     print(f"corner_khz = {max(corners, key=lambda one: abs(one - TARGET_KHZ)):.3f}")
-    print(f"untrimmed_khz = {deck.corner_khz(32, 'untrimmed_ac'):.3f}")
-    hot = deck.corner_khz(code, "drift_ac", HOT)
-    print(f"drift_pct = {100 * (hot / corner - 1):.3f}")
+    if recal:
+        print(f"untrimmed_khz = {deck.corner_khz(32, 'untrimmed_ac'):.3f}")
+        hot = deck.corner_khz(code, "drift_ac", HOT)
+        print(f"drift_pct = {100 * (hot / corner - 1):.3f}")
     return 0
 
 

@@ -1,9 +1,9 @@
 pontune calibration from power-up, then again on RECAL after the master has slept
-* supply ramp over 20 us, RST_N released 10 us after VDD reaches its value; RECAL high for
+* supply ramp over tramp, RST_N released 10 us after VDD reaches its value; RECAL high for
 * three cycles at 64 us, after about 4 us of sleep with the master's outputs held low
-vsup VDD 0 pwl(0 0 20u {vdd})
+vsup VDD 0 pwl(0 0 {tramp} {vdd})
 vss VSS 0 0
-vrst RST_N 0 pwl(0 0 30u 0 30.002u {vdd})
+vrst RST_N 0 pwl(0 0 {tramp+10u} 0 {tramp+10.002u} {vdd})
 vclk CLK 0 pulse(0 {vdd} 0.25u 2n 2n 0.498u 1u)
 vrecal RECAL 0 pwl(0 0 64u 0 64.002u {vdd} 67u {vdd} 67.002u 0)
 vtm TM 0 0
@@ -32,16 +32,16 @@ cloadn OUTN 0 2p
 
 .tran 10n {tstop} 0 20n
 .meas tran t_release when v(RST_N)={0.5*vdd} rise=1
-.meas tran t_busy when v(BUSY)={0.5*vdd} fall=1 from=31u
+.meas tran t_busy when v(BUSY)={0.5*vdd} fall=1 from={tramp+11u}
 .meas tran t_recal when v(RECAL)={0.5*vdd} rise=1
 .meas tran t_busy_recal when v(BUSY)={0.5*vdd} fall=1 from=65u
-.meas tran idd_avg avg i(vsup) from=61u to=63u
-.meas tran c5 find v(CODE5) at=63u
-.meas tran c4 find v(CODE4) at=63u
-.meas tran c3 find v(CODE3) at=63u
-.meas tran c2 find v(CODE2) at=63u
-.meas tran c1 find v(CODE1) at=63u
-.meas tran c0 find v(CODE0) at=63u
+.meas tran idd_avg avg i(vsup) from={tramp+41u} to={tramp+43u}
+.meas tran c5 find v(CODE5) at={tramp+43u}
+.meas tran c4 find v(CODE4) at={tramp+43u}
+.meas tran c3 find v(CODE3) at={tramp+43u}
+.meas tran c2 find v(CODE2) at={tramp+43u}
+.meas tran c1 find v(CODE1) at={tramp+43u}
+.meas tran c0 find v(CODE0) at={tramp+43u}
 .meas tran r5 find v(CODE5) at={tstop-0.1u}
 .meas tran r4 find v(CODE4) at={tstop-0.1u}
 .meas tran r3 find v(CODE3) at={tstop-0.1u}

@@ -114,7 +114,7 @@ repeat 4
     alter @v{$break}p[acmag] = 0.5
     alter @v{$break}n[acmag] = 0.5
     alter @v{$break}n[acphase] = $angle
-    ac dec 40 10 1g
+    ac dec 20 10 1g
     set voltage_plot = $curplot
     let polarity = cos($angle*pi/180)
     let tv = -(v({$dp})+polarity*v({$dn}))/(v({$op})+polarity*v({$on}))
@@ -125,7 +125,7 @@ repeat 4
     alter @i{$break}p[acmag] = 1
     alter @i{$break}n[acmag] = 1
     alter @i{$break}n[acphase] = $angle
-    ac dec 40 10 1g
+    ac dec 20 10 1g
     let polarity = cos($angle*pi/180)
     let iamp = i(v{$break}p)+polarity*i(v{$break}n)
     let ti = iamp/(2-iamp)

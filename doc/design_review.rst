@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, and the landed circuit once
-more. The tables keep each finding, how serious it was, what was changed, and the run that
+The plan was reviewed twice before and during the first build, the landed circuit once more,
+and the model, its trim search and the logic's flow once they ran. The tables keep each finding, how serious it was, what was changed, and the run that
 answers it. Each figure names the bench that made it and whether it comes from the schematic or
 from integrator 1 drawn and extracted; the corner is typical unless the run names another.
 "Not run yet" says why. The first two tables keep the figures of their own time, and the rows
