@@ -34,6 +34,8 @@ cloadn OUTN 0 2p
 .control
 set num_threads=1
 run
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let vn_uvrms = 1e6*onoise_total
 print vn_uvrms

@@ -9,7 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import deck  # noqa: E402
 
 
+# Integrator 1 is simulated from its extraction, whose devices are numbered, not named, so its
+# quads, op-amp and CMFB are counted together.
 GROUPS = [
+    ("integrator1", r"\.xbiquad\.xint1\.x\d+\."),
     ("quads", r"\.xbiquad\.(xint1\.)?xg\w*\."),
     ("opamp_integrator1", r"\.xint1\.xop\."),
     ("opamp_integrator2", r"\.xint2\.xop\."),

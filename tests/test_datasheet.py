@@ -255,5 +255,24 @@ def test_fill_needs_its_markers():
 
 def test_the_datasheet_has_every_block():
     text = (Path(datasheet.ROOT) / "doc" / "datasheet.rst").read_text()
-    for name in ("characteristics", "response", "thd", "trim yield", "layout", "recalibration", "code steps"):
+    for name in ("characteristics", "response", "thd", "trim yield", "noise", "layout", "recalibration", "code steps"):
         datasheet.fill(text, name, "body")
+
+
+def test_noise_density_needs_one_file_a_corner(tmp_path):
+    from types import SimpleNamespace
+
+    run = SimpleNamespace(path=tmp_path)
+    corners = [{"name": "tt"}, {"name": "fast_hot"}]
+    for name in ("tt", "fast_hot"):
+        folder = tmp_path / "spec" / "noise" / f"{name}_temp_125"
+        folder.mkdir(parents=True)
+        (folder / "noise_density.txt").write_text(" 1.0e+03  4.0e-07\n 1.0e+04  2.0e-07\n")
+    curves = datasheet.noise_data(run, corners)
+    assert list(curves["tt"][1]) == [4.0e-07, 2.0e-07]
+    (tmp_path / "spec" / "noise" / "fast_hot_temp_125" / "noise_density.txt").unlink()
+    with pytest.raises(DatasheetError, match="fast_hot"):
+        datasheet.noise_data(run, corners)
+    (tmp_path / "spec" / "noise" / "fast_hot_temp_125" / "noise_density.txt").write_text(" 1.0e+03  -1.0e-07\n 1.0e+04 2e-7\n")
+    with pytest.raises(DatasheetError, match="not positive"):
+        datasheet.noise_data(run, corners)

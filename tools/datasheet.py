@@ -523,6 +523,35 @@ def short(netlist):
     return netlist.replace(" from its extracted layout", " extracted")
 
 
+def noise_data(run, corners):
+    """Output noise density of the noise bench at each corner, at 125 C as the row runs it."""
+    curves = {}
+    for corner in corners:
+        name = corner["name"]
+        found = sorted((run.path / "spec" / "noise").glob(f"{name}_temp_*/noise_density.txt"))
+        if len(found) != 1:
+            raise DatasheetError(f"the run has {len(found)} noise density files at {name}, not one")
+        frequency, density = measure.read_columns(found[0], 2)
+        if np.any(density <= 0):
+            raise DatasheetError(f"{found[0]}: a density is not positive")
+        curves[name] = (frequency, density)
+    return curves
+
+
+def plot_noise(path, run, curves, netlist):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(7.2, 3.4))
+    for index, (name, (frequency, density)) in enumerate(curves.items()):
+        axes.loglog(frequency, density * 1e9, color=f"C{index}", lw=1.2, label=name)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise density (nV/√Hz)")
+    axes.grid(True, which="both", lw=0.3, color="0.85")
+    axes.legend(loc="lower left")
+    title = (f"Differential output noise density at 125 °C, calibration blocks asleep\n"
+             f"the run of {run.name}, noise bench (.noise), {short(netlist)}")
+    return save(plt, figure, path, headline(figure, title))
+
+
 def plot_response(path, run, curves, specs, netlist):
     plt = pyplot()
     figure, (whole, near) = plt.subplots(1, 2, figsize=(7.2, 3.6), width_ratios=[3, 2])
@@ -677,7 +706,7 @@ def main(argv):
     specs, corners = spec_rows()
     values = read_values(run.path / "spec" / "values.csv")
     lines = characteristics(run, values, specs, corners)
-    netlists = {bench: netlist_of(run, bench) for bench in ("cal", "range", "thd")}
+    netlists = {bench: netlist_of(run, bench) for bench in ("cal", "range", "thd", "noise")}
     codes = per_corner(run, corners, printed("code"))
     blocks = {
         "characteristics": characteristics_block(run, lines, corners),
@@ -685,6 +714,7 @@ def main(argv):
         "code steps": steps_block(run, values, corners, codes, netlists),
     }
     curves = response_data(run, corners)
+    noise = noise_data(run, corners)
     layout = tomllib.loads(CONFIG.read_text())
     drawn = [cell for cell in layout.get("cell", []) if "layout" in cell]
     for cell in drawn:
@@ -725,6 +755,12 @@ def main(argv):
             "datasheet_trim.png",
             f"Corner after calibration of {len(instances)} model instances, from {yield_source}, above the "
             f"transistor mismatch samples of the cal bench in the run of {run.name} ({netlists['cal']}).")
+    sizes["datasheet_noise.png"] = plot_noise(folder / "datasheet_noise.png", run, noise, netlists["noise"])
+    blocks["noise"] = figure_block(
+        "datasheet_noise.png",
+        f"Differential output noise density at 125 °C with the calibration blocks asleep, from the noise bench "
+        f"(.noise, an estimate, since ngspice has no periodic noise analysis) of the run of {run.name} "
+        f"({netlists['noise']}). Its integral from 1 kHz to 1 MHz is the output-noise row of the table.")
     gds = ", ".join(cell["layout"] for cell in drawn)
     blocks["layout"] = figure_block(
         "integrator1_layout.png",
