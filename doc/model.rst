@@ -100,11 +100,11 @@ common-mode loops, which the model leaves out.
 The trimmed corner's spread is set by where the search's threshold falls between two codes 2%
 apart, more than by the error between master and filter. The first yield run drew only the quads,
 capacitors and comparator, and every instance landed on the nominal code with a sigma of 0.2 to
-0.3%, while the transistor samples of the whole run spread over two codes and 199.8 to 204.8 kHz.
-The transistors' own samples showed why: at a fixed code their filter corner moved by up to 1.5%,
-which only something common to master and filter can do, and I_S and the tap string are that.
-With those drawn, the model's instances spread over codes 35 to 39 at tt with a sigma of 0.63%
-(0.69% at slow_cold, 0.57% at fast_hot), and all 600 stay within 194 to 206 kHz. The model's
-mean at tt (200.6 kHz) sits 1.3% below the mean of the five transistor samples (203.2 kHz),
-about what its corner at a fixed code sits below the transistors' (0.6%) plus the spread of
-five samples.
+0.3%, while the transistor mismatch samples of the whole run then in hand (commit 3fbdfc0) spread
+over two codes and from 199.8 to 204.8 kHz. Those samples showed why: at a fixed code their
+filter corner moved by up to 1.5%, which only something common to master and filter can do, and
+I_S and the tap string are that. With those drawn, the model's instances spread over codes 35 to
+39 at tt with a sigma of 0.63% (0.69% at slow_cold, 0.57% at fast_hot), and all 600 stay within
+194 to 206 kHz. The datasheet's histogram of the trimmed corner sets the 600 instances beside the
+15 transistor samples of the run it names. The model's instances centre about 0.6% lower, as its
+corner at a fixed code does.

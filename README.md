@@ -26,38 +26,38 @@ SystemVerilog, and the code it finds sets the control voltage VC1 of every quad 
 ## Results
 
 <!-- results table: written by tools/tables.py from the last whole signoff run -->
-From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 05:37 UTC on commit 3fbdfc0, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout, and the logic rows from the RTL in Icarus. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 10:38 UTC on commit 3273066, verdict SIGNOFF PASS. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout, and the logic rows from the RTL in Icarus. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
-| trim_typical | at least 194, at most 206 | 201.65 | kHz | tt | 201.65 | 201.65 | met on the schematic |
-| trim | at least 194, at most 206 | 203.12 | kHz | fast_hot | 199.81 | 203.12 | met on the schematic |
-| trim_mismatch | at least 194, at most 206 | 204.75 | kHz | fast_hot sample 5 | 199.77 | 204.75 | met on the schematic |
+| trim_typical | at least 194, at most 206 | 201.63 | kHz | tt | 201.63 | 201.63 | met on the schematic |
+| trim | at least 194, at most 206 | 203.11 | kHz | fast_hot | 199.77 | 203.11 | met on the schematic |
+| trim_mismatch | at least 194, at most 206 | 204.01 | kHz | fast_hot sample 4 | 200.16 | 204.01 | met on the schematic |
 | cal_cycles | at most 32 | 30 | cycles | tt | 30 | 30 | met on the schematic |
-| untrimmed | no limit | 183.13 | kHz | tt | 161.59 | 196.01 | measured on the schematic (stretch) |
-| drift_hot | no limit | -13.908 | % | tt | -25.184 | 0 | measured on the schematic (stretch) |
-| range_low | at most 190 | 105.04 | kHz | slow_cold | 86.968 | 105.04 | met on the schematic |
-| range_high | at least 210 | 289.95 | kHz | fast_hot | 289.95 | 352.65 | met on the schematic |
-| thd | at most -54 | -57.17 | dB | slow_cold | -60.31 | -57.17 | met on the schematic |
-| thd_stretch | at most -62 | -60.31 | dB | tt | -60.31 | -60.31 | missed on the schematic (stretch) |
-| noise | at most 150 | 127.16 | uVrms | fast_hot temp=125 | 107.82 | 127.16 | met on the schematic |
-| noise_stretch | at most 100 | 127.16 | uVrms | fast_hot temp=125 | 107.82 | 127.16 | missed on the schematic (stretch) |
-| pm_differential | at least 55 | 63.07 | deg | fast_hot | 63.07 | 84.53 | met on the schematic |
-| pm_common | at least 50 | 68.04 | deg | fast_hot | 68.04 | 74.75 | met on the schematic |
-| startup | at most 10 | 2.042 | us | slow_cold | 0.487 | 2.042 | met on the schematic |
+| untrimmed | no limit | 183.12 | kHz | tt | 161.59 | 195.97 | measured on the schematic (stretch) |
+| drift_hot | no limit | -13.904 | % | tt | -25.172 | 0 | measured on the schematic (stretch) |
+| range_low | at most 190 | 105.02 | kHz | slow_cold | 86.966 | 105.02 | met on the schematic |
+| range_high | at least 210 | 289.94 | kHz | fast_hot | 289.94 | 352.58 | met on the schematic |
+| thd | at most -54 | -59.88 | dB | fast_hot | -60.65 | -59.88 | met on the schematic |
+| thd_stretch | at most -62 | -60.65 | dB | tt | -60.65 | -60.65 | missed on the schematic (stretch) |
+| noise | at most 150 | 127.15 | uVrms | fast_hot temp=125 | 107.81 | 127.15 | met on the schematic |
+| noise_stretch | at most 100 | 127.15 | uVrms | fast_hot temp=125 | 107.81 | 127.15 | missed on the schematic (stretch) |
+| pm_differential | at least 55 | 62.2 | deg | fast_hot | 62.2 | 84.6 | met on the schematic |
+| pm_common | at least 50 | 68.03 | deg | fast_hot | 68.03 | 74.74 | met on the schematic |
+| startup | at most 10 | 2.042 | us | slow_cold | 0.437 | 2.042 | met on the schematic |
 | idd | at most 700 | 594.72 | uA | tt | 594.72 | 594.72 | met on the schematic |
-| model_agreement | at most 2 |  | % |  |  |  | not measured (pending) |
+| model_agreement | at most 2 | 0.727 | % | fast_hot | 0.351 | 0.727 | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| flow_violations | at most 0 |  |  |  |  |  | not measured (pending) |
-| flow_setup_slack | at least 0 |  | ns |  |  |  | not measured (pending) |
-| flow_hold_slack | at least 0 |  | ns |  |  |  | not measured (pending) |
+| flow_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| flow_setup_slack | at least 0 | 2.3322 | ns | tt | 2.3322 | 2.3322 | met |
+| flow_hold_slack | at least 0 | 0.1644 | ns | tt | 0.1644 | 0.1644 | met |
 | string_headroom_hot | at least 0 | 61.209 | mV | slow_cold temp=125 | 61.209 | 61.209 | met on the schematic |
-| thd_drive | at least 396, at most 404 | 399.58 | mVpp | tt | 399.58 | 399.92 | met on the schematic |
+| thd_drive | at least 396, at most 404 | 399.52 | mVpp | tt | 399.52 | 399.6 | met on the schematic |
 | recal_repeat | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| thd_input_cm | at most -54 | -53.29 | dB | slow_cold input_cm_offset=-0.05 | -59.23 | -53.29 | missed on the schematic (pending) |
+| thd_input_cm | at most -54 | -55.3 | dB | slow_cold input_cm_offset=-0.05 | -60.54 | -55.3 | met on the schematic |
 
-From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-25 05:44 UTC on commit 3fbdfc0, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-25 10:38 UTC on commit 3273066, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
