@@ -12,8 +12,6 @@ import argparse
 import csv
 import datetime
 import json
-import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import deck  # noqa: E402
 from model import pontune as model  # noqa: E402
 from model.pontune import Parameters  # noqa: E402
 
@@ -35,7 +34,6 @@ TRANSISTOR_AMPLITUDES_MVPP = [100, 400, 1000]
 INSTANCES = 200
 SEED = 2026
 LOW_KHZ, HIGH_KHZ = 194.0, 206.0
-VALUE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
 
 
 def run_name():
@@ -49,7 +47,7 @@ def figures(log):
     log = Path(log)
     if not log.is_file():
         sys.exit(f"{log} does not exist: the bench did not run")
-    return {m[1]: float(m[2]) for line in log.read_text().splitlines() if (m := VALUE.match(line.strip()))}
+    return {m[1].lower(): float(m[2]) for line in log.read_text().splitlines() if (m := deck.VALUE.match(line))}
 
 
 def signoff(*arguments):

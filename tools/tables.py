@@ -21,7 +21,9 @@ END = "<!-- end of results table -->"
 PENDING = Path("signoff/pending")
 SOURCES = {
     "pontune": "Every analog figure comes from the schematic netlists but for integrator 1, which is "
-               "simulated from its extracted layout, and the logic rows from the RTL in Icarus.",
+               "simulated from its extracted layout. model_agreement sets the Python model's trimmed corner "
+               "against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from "
+               "pontune_cal routed by the stock OpenROAD flow.",
     "integrator1": "Integrator 1 is simulated from its extracted layout, with sources and passive loads "
                    "standing for its neighbours.",
 }

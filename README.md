@@ -26,7 +26,7 @@ SystemVerilog, and the code it finds sets the control voltage VC1 of every quad 
 ## Results
 
 <!-- results table: written by tools/tables.py from the last whole signoff run -->
-From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 10:38 UTC on commit 3273066, verdict SIGNOFF PASS. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout, and the logic rows from the RTL in Icarus. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 10:38 UTC on commit a18ba59, verdict SIGNOFF PASS. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 10:38 UT
 | recal_repeat | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | thd_input_cm | at most -54 | -55.3 | dB | slow_cold input_cm_offset=-0.05 | -60.54 | -55.3 | met on the schematic |
 
-From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-25 10:38 UTC on commit 3273066, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-25 10:38 UTC on commit a18ba59, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
