@@ -14,6 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import deck  # noqa: E402
+from model import measure  # noqa: E402
 
 PERIOD = 1e-6
 RAMP = 20e-6
@@ -48,8 +49,32 @@ def calibrate(recal, ramp):
         codes.append(read_code(values, "r", vdd))
         spans.append(deck.need(values, "t_busy_recal") - deck.need(values, "t_recal"))
     cycles = [math.ceil(span / PERIOD - 0.05) for span in spans]
-    supply = -deck.need(values, "idd_avg")
+    supply = -deck.need(values, "idd_avg"), -deck.need(values, "idd_busy")
     return codes, cycles, supply
+
+
+def power_up_trials(code):
+    """(trial code, margin) of the power-up calibration's six trials, read from the transient."""
+    vdd = float(deck.environment()["vdd"])
+    columns = measure.read_columns(Path(deck.environment()["dir"]) / "cal_tran.txt", 10)
+    trials = measure.trial_margins(columns[0], columns[3], columns[5], columns[7], columns[9], vdd)
+    codes, found = measure.search_codes([high for _, high in trials])
+    if found != code:
+        raise deck.BenchError(f"the trials' decisions give code {found}, the CODE pins read {code}")
+    return [(trial_code, margin) for trial_code, (margin, _) in zip(codes, trials)]
+
+
+def threshold_khz(code, corner):
+    """Corner at which the search's decision flips, from the two trials nearest to it."""
+    trials = sorted(power_up_trials(code), key=lambda trial: abs(trial[1]))[:2]
+    points = []
+    for rank, (trial_code, margin) in enumerate(trials, 1):
+        trial_corner = corner if trial_code == code else deck.corner_khz(trial_code, f"trial_{trial_code}_ac")
+        print(f"near_trial{rank}_code = {trial_code}")
+        print(f"near_trial{rank}_margin_pct = {100 * margin:.3f}")
+        print(f"near_trial{rank}_corner_khz = {trial_corner:.3f}")
+        points.append((trial_corner, margin))
+    return measure.threshold_hz(*points)
 
 
 def main():
@@ -67,10 +92,13 @@ def main():
         print(f"recal_code_step = {abs(codes[1] - code)}")
         print(f"cycles_recal = {cycles[1]}")
     print(f"cycles = {max(cycles)}")
-    print(f"idd_ua = {supply * 1e6:.2f}")
-    corner = deck.corner_khz(code, "corner_ac")
+    print(f"idd_ua = {supply[0] * 1e6:.2f}")
+    print(f"idd_busy_ua = {supply[1] * 1e6:.2f}")
+    sweep = {}
+    corner = deck.corner_khz(code, "corner_ac", printed=sweep)
     corners = [corner]
     print(f"corner_powerup_khz = {corner:.3f}")
+    print(f"rin_kohm = {deck.need(sweep, 'rin_ohm') / 1e3:.3f}")
     if recal:
         recal_corner = corner if codes[1] == code else deck.corner_khz(codes[1], "corner_recal_ac")
         corners.append(recal_corner)
@@ -78,6 +106,7 @@ def main():
     # The row takes the calibration that lands farther from 200 kHz.
     print(f"corner_khz = {max(corners, key=lambda one: abs(one - TARGET_KHZ)):.3f}")
     if recal:
+        print(f"threshold_khz = {threshold_khz(code, corner):.3f}")
         print(f"untrimmed_khz = {deck.corner_khz(32, 'untrimmed_ac'):.3f}")
         hot = deck.corner_khz(code, "drift_ac", HOT)
         print(f"drift_pct = {100 * (hot / corner - 1):.3f}")

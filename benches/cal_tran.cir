@@ -36,6 +36,8 @@ cloadn OUTN 0 2p
 .meas tran t_recal when v(RECAL)={0.5*vdd} rise=1
 .meas tran t_busy_recal when v(BUSY)={0.5*vdd} fall=1 from=65u
 .meas tran idd_avg avg i(vsup) from={tramp+41u} to={tramp+43u}
+* BUSY is high from about tramp+12 us to tramp+41 us
+.meas tran idd_busy avg i(vsup) from={tramp+14u} to={tramp+40u}
 .meas tran c5 find v(CODE5) at={tramp+43u}
 .meas tran c4 find v(CODE4) at={tramp+43u}
 .meas tran c3 find v(CODE3) at={tramp+43u}
@@ -51,6 +53,10 @@ cloadn OUTN 0 2p
 
 .control
 set num_threads=1
+* Most time points fall in the bursts after each switching edge. A relative tolerance of 1e-3 takes
+* a third of them away and moves each trial's Vo - Vb by under 10 uV; the 20 ns step limit must stay,
+* since a 100 ns limit moved the trials by up to 1% of Vb.
+option reltol=1e-3
 save v(BUSY) v(RST_N) v(RECAL) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) i(vsup) v(xdut.mop) v(xdut.mon) v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.strobe) v(xdut.decision)
 run
 wrdata cal_tran.txt v(BUSY) v(xdut.mop)-v(xdut.mon) v(xdut.xcore.vbp)-v(xdut.xcore.vbn) v(xdut.strobe) v(xdut.decision)

@@ -36,6 +36,9 @@ cloadn OUTN 0 2p
 set num_threads=1
 run
 let gain = mag(v(OUTP)-v(OUTN))
+* input resistance of one side, in the passband
+let zin = mag((v(INP)-v(CMREF))/i(vinp))
+meas ac rin_ohm find zin at=10e3
 wrdata corner_ac.txt gain
 quit
 .endc

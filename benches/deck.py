@@ -101,15 +101,20 @@ def bits(code, prefix="fc"):
     return {f"{prefix}{k}": code >> k & 1 for k in range(6)}
 
 
-def corner_khz(code, name, temperature=None):
-    """-3 dB corner of the filter with the code put on the core's code lines, from an ac sweep."""
+def corner_khz(code, name, temperature=None, printed=None):
+    """-3 dB corner of the filter with the code put on the core's code lines, from an ac sweep.
+
+    The sweep's other printed figures (the input resistance) go into printed, where given.
+    """
     from model import measure
 
     text = compose("corner_ac.cir", levels=LEVELS[:-1], params=bits(code))
     text = text.replace("wrdata corner_ac.txt", f"wrdata {name}.txt")
     if temperature is not None:
         text = text.replace("set num_threads=1\n", f"set num_threads=1\noption temp={temperature:g}\n", 1)
-    run(name, text)
+    values = run(name, text)
+    if printed is not None:
+        printed.update(values)
     frequency, gain = measure.read_columns(Path(environment()["dir"]) / f"{name}.txt", 2)
     return measure.corner_hz(frequency, gain) / 1e3
 

@@ -159,6 +159,75 @@ def settle_time(time, value, start, band=0.01):
     return max(0.0, float(time[last + 1]) - start)
 
 
+# calibration trials
+
+def _crossings(time, value, level):
+    """Times at which the value rises through the level, interpolated."""
+    above = value > level
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (level - value[rising]) / (value[rising + 1] - value[rising])
+    return time[rising] + share * (time[rising + 1] - time[rising])
+
+
+def trial_margins(time, vo, vb, strobe, decision, vdd, count=6, before=10e-9, decided=450e-9):
+    """(Vo - Vb)/Vb just before each of the first count strobes, and the decision read after it.
+
+    The master holds Vo through the hold cycle, so its value just ahead of the strobe is the one
+    that the comparator sees; the decision is valid 245 ns after the strobe and read at 450 ns.
+    """
+    time, vo, vb, strobe, decision = _clean(time, vo, vb, strobe, decision, least=3)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    edges = _crossings(time, strobe, vdd / 2)
+    if len(edges) < count:
+        raise MeasureError(f"{len(edges)} strobes, expected at least {count}")
+    trials = []
+    for edge in edges[:count]:
+        if edge - before < time[0] or edge + decided > time[-1]:
+            raise MeasureError("a strobe lies too near an end of the run")
+        reference = float(np.interp(edge - before, time, vb))
+        if reference <= 0:
+            raise MeasureError("Vb is not positive at a strobe")
+        margin = (float(np.interp(edge - before, time, vo)) - reference) / reference
+        trials.append((margin, bool(np.interp(edge + decided, time, decision) > vdd / 2)))
+    return trials
+
+
+def search_codes(decisions, width=6):
+    """Trial codes of the successive-approximation search from the MSB, and the code it ends on.
+
+    A high decision (Vo above Vb) clears the trial bit.
+    """
+    if len(decisions) != width:
+        raise MeasureError(f"{len(decisions)} decisions for a {width}-bit search")
+    kept = 0
+    codes = []
+    for index, high in enumerate(decisions):
+        bit = 1 << (width - 1 - index)
+        codes.append(kept | bit)
+        if not high:
+            kept |= bit
+    return codes, kept
+
+
+def threshold_hz(first, second):
+    """Corner at which the master's Vo equals Vb, from two trials given as (corner_hz, margin).
+
+    Vo goes as a power of the corner near the threshold, so ln(1 + margin) is taken as linear in
+    ln(corner) through both trials and solved for a zero margin.
+    """
+    (f1, m1), (f2, m2) = first, second
+    if not all(math.isfinite(value) for value in (f1, m1, f2, m2)) or min(f1, f2) <= 0 or min(m1, m2) <= -1:
+        raise MeasureError("a trial's corner or margin is not usable")
+    x1, x2 = math.log1p(m1), math.log1p(m2)
+    if f1 == f2 or x1 == x2:
+        raise MeasureError("two trials at the same corner or margin give no slope")
+    slope = (math.log(f2) - math.log(f1)) / (x2 - x1)
+    if slope <= 0:
+        raise MeasureError("the margin falls as the corner rises")
+    return math.exp(math.log(f1) - slope * x1)
+
+
 def main(argv):
     """python3 -m model.measure corner FILE [NAME]: prints NAME = corner in kHz from a wrdata file of |H|."""
     if len(argv) >= 2 and argv[0] == "corner":

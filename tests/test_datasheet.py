@@ -276,3 +276,18 @@ def test_noise_density_needs_one_file_a_corner(tmp_path):
     (tmp_path / "spec" / "noise" / "fast_hot_temp_125" / "noise_density.txt").write_text(" 1.0e+03  -1.0e-07\n 1.0e+04 2e-7\n")
     with pytest.raises(DatasheetError, match="not positive"):
         datasheet.noise_data(run, corners)
+
+
+# input resistance and source
+
+@pytest.mark.parametrize("input_kohm, source_kohm, loss_db", [(7.0, 1.0, 1.1598), (4.8, 1.0, 1.6437), (10.3, 0.1, 0.0839),
+                                                                (7.0, 0.0, 0.0)])
+def test_source_db(input_kohm, source_kohm, loss_db):
+    assert datasheet.source_db(input_kohm, source_kohm) == pytest.approx(loss_db, abs=2e-4)
+
+
+def test_source_db_refuses_bad_resistances():
+    with pytest.raises(DatasheetError):
+        datasheet.source_db(0.0, 1.0)
+    with pytest.raises(DatasheetError):
+        datasheet.source_db(7.0, -1.0)

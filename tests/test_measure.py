@@ -182,3 +182,82 @@ def test_settle_time_refuses_bad_input():
         measure.settle_time(time, np.exp(time / 1e-5), 20e-6)
     with pytest.raises(MeasureError):
         measure.settle_time(time[::-1], np.ones_like(time), 20e-6)
+
+
+# calibration trials
+
+def calibration_waveform(margins, decisions, vdd=1.8, vb=0.12):
+    """Six trials of four 1 us cycles: Vo held in each hold cycle at (1 + margin) Vb, the strobe
+    rising at the hold cycle's falling clock edge, the decision valid 200 ns later."""
+    time = np.arange(0, 26e-6, 5e-9)
+    vo = np.zeros_like(time)
+    strobe = np.zeros_like(time)
+    decision = np.zeros_like(time)
+    for index, (margin, high) in enumerate(zip(margins, decisions)):
+        hold = 1e-6 + 4e-6 * index + 3e-6
+        vo[(time >= hold) & (time < hold + 1e-6)] = (1 + margin) * vb
+        strobe[(time >= hold + 0.5e-6) & (time < hold + 1.5e-6)] = vdd
+        decision[(time >= hold + 0.7e-6) & (time < hold + 1.5e-6)] = vdd * high
+    return time, vo, np.full_like(time, vb), strobe, decision
+
+
+def test_trial_margins_read_each_hold():
+    margins = [0.3, -0.2, 0.05, -0.01, 0.02, -0.04]
+    decisions = [True, False, True, False, True, False]
+    trials = measure.trial_margins(*calibration_waveform(margins, decisions), 1.8)
+    assert [margin for margin, _ in trials] == pytest.approx(margins, abs=1e-9)
+    assert [high for _, high in trials] == decisions
+
+
+def test_trial_margins_refuse_bad_input():
+    waveform = calibration_waveform([0.1] * 6, [True] * 6)
+    with pytest.raises(MeasureError):
+        measure.trial_margins(*[column[: len(column) // 2] for column in waveform], 1.8)
+    time, vo, vb, strobe, decision = waveform
+    with pytest.raises(MeasureError):
+        measure.trial_margins(time, vo, -vb, strobe, decision, 1.8)
+    with pytest.raises(MeasureError):
+        measure.trial_margins(time, vo, vb, strobe, decision[:-1], 1.8)
+    vo = vo.copy()
+    vo[100] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.trial_margins(time, vo, vb, strobe, decision, 1.8)
+
+
+@pytest.mark.parametrize("decisions, codes, found", [
+    ([False] * 6, [32, 48, 56, 60, 62, 63], 63),
+    ([True] * 6, [32, 16, 8, 4, 2, 1], 0),
+    ([False, True, False, False, True, True], [32, 48, 40, 44, 46, 45], 44),
+    ([True, False, True, True, False, False], [32, 16, 24, 20, 18, 19], 19),
+])
+def test_search_codes(decisions, codes, found):
+    assert measure.search_codes(decisions) == (codes, found)
+
+
+def test_search_codes_refuse_a_short_search():
+    with pytest.raises(MeasureError):
+        measure.search_codes([True] * 5)
+
+
+@pytest.mark.parametrize("power", [1.0, 0.8, 1.3])
+def test_threshold_of_power_law_in_both_orders(power):
+    # Vo = Vb (f / 202 kHz) ** power, so the margin is zero at 202 kHz
+    trials = [(f, (f / 202e3) ** power - 1) for f in (198.0e3, 205.5e3)]
+    assert measure.threshold_hz(*trials) == pytest.approx(202e3, rel=1e-9)
+    assert measure.threshold_hz(*reversed(trials)) == pytest.approx(202e3, rel=1e-9)
+
+
+def test_threshold_outside_the_two_trials():
+    trials = [(f, f / 210e3 - 1) for f in (200e3, 204e3)]
+    assert measure.threshold_hz(*trials) == pytest.approx(210e3, rel=1e-9)
+
+
+def test_threshold_refuses_bad_trials():
+    with pytest.raises(MeasureError):
+        measure.threshold_hz((200e3, 0.01), (200e3, 0.02))
+    with pytest.raises(MeasureError):
+        measure.threshold_hz((200e3, 0.01), (204e3, -0.01))
+    with pytest.raises(MeasureError):
+        measure.threshold_hz((200e3, float("nan")), (204e3, 0.01))
+    with pytest.raises(MeasureError):
+        measure.threshold_hz((-200e3, 0.01), (204e3, 0.02))

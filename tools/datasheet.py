@@ -32,10 +32,11 @@ HOT = 125.0
 LAST_CODE = 63
 FULL_SCALE_MVPP = 400.0
 MAX_PNG_BYTES = 60_000
+SOURCE_KOHM = 1.0
 VALUE_FIELDS = ["row", "where", "value", "unit", "netlist"]
 THD_FIELDS = ["source", "corner", "output_mvpp", "thd_db"]
 YIELD_FIELDS = ["corner", "instance", "code", "corner_khz"]
-UNITS = {"uA": "µA", "uVrms": "µVrms", "us": "µs", "deg": "°"}
+UNITS = {"uA": "µA", "uVrms": "µVrms", "us": "µs", "deg": "°", "kohm": "kΩ"}
 
 # row of values.csv, parameter, conditions
 ROWS = [
@@ -53,6 +54,14 @@ ROWS = [
     ("startup", "Start-up time", "from the end of a 20 µs supply ramp to 1% of every bias and output common mode"),
     ("cal_cycles", "Calibration time", "1 MHz clock cycles, request to loaded filter code"),
     ("recal_repeat", "Code change on RECAL", "after the master has slept, against the power-up code"),
+    ("trim_threshold", "Calibration threshold", "filter corner at which the search's decision flips, power-up calibration"),
+    ("supply_shift", "Corner shift with supply", "fixed code near 200 kHz, VDD 1.98 V against 1.62 V"),
+    ("master_start", "Master recovery from a stuck operating point", "outputs started at VDD with the reset phase held"),
+    ("code_settle_full_scale", "Settling after a forced code change, full scale",
+     "TM = 1, CODE_IN 0 to 63 and back, to a tenth of a code step"),
+    ("code_settle_one_code", "Settling after a forced code change, one code",
+     "TM = 1, CODE_IN one code up or down, to a tenth of a code step"),
+    ("code_delay", "Delay from CODE_IN to CODE", "TM = 1"),
 ]
 STRETCH = {"thd": "thd_stretch", "noise": "noise_stretch"}
 
@@ -305,7 +314,8 @@ def spread_line(parameter, conditions, entries, unit, limit, netlist):
 
 
 def characteristics(run, values, specs, corners):
-    netlists = {bench: netlist_of(run, bench) for bench in ("cal", "range", "thd", "noise", "stab", "startup")}
+    benches = sorted({specs[name]["figure"].split(".")[0] for name, _, _ in ROWS if name in specs})
+    netlists = {bench: netlist_of(run, bench) for bench in benches}
     lines = [row_line(name, parameter, conditions, values, specs, corners, netlists) for name, parameter, conditions in ROWS]
 
     codes = per_corner(run, corners, printed("code"))
@@ -313,6 +323,13 @@ def characteristics(run, values, specs, corners):
     gains = per_corner(run, corners, passband_db)
     lines.append(spread_line("Passband gain", "10 kHz, 1 kΩ source and 2 pF load a side, calibrated code", gains, "dB", "none",
                              netlists["cal"]))
+    inputs = per_corner(run, corners, printed("rin_kohm"))
+    lines.append(spread_line("Input resistance, each side", "10 kHz, calibrated code", inputs, "kohm", "none",
+                             netlists["cal"]))
+    ideal = {name: Entry(name, round(gains[name].value + source_db(inputs[name].value, SOURCE_KOHM), 2), "", "schematic")
+             for name in gains}
+    lines.append(spread_line("Passband gain from an ideal source", "computed from the two rows above", ideal, "dB",
+                             "none", netlists["cal"]))
 
     # Supply current gets a row at every corner, and the row's own tt value must be the bench's.
     supply = per_corner(run, corners, printed("idd_ua"))
@@ -326,7 +343,19 @@ def characteristics(run, values, specs, corners):
         limit = bound(spec, spec.get("corners")) if name in spec.get("corners", [name]) else "none"
         lines.append(Line("Supply current, normal operation", f"{name} corner, after calibration",
                           None, entry, None, unit, limit, netlists["cal"]))
+    busy = per_corner(run, corners, printed("idd_busy_ua"))
+    for corner in corners:
+        name = corner["name"]
+        lines.append(Line("Supply current while BUSY", f"{name} corner, power-up calibration",
+                          None, Entry(name, busy[name].value, unit, "schematic"), None, unit, "none", netlists["cal"]))
     return lines
+
+
+def source_db(input_kohm, source_kohm):
+    """Gain in dB that a source of source_kohm a side takes off the input, against an ideal source."""
+    if input_kohm <= 0 or source_kohm < 0:
+        raise DatasheetError("input and source resistances must be positive")
+    return 20 * math.log10((input_kohm + source_kohm) / input_kohm)
 
 
 def figure_text(value):

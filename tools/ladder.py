@@ -20,7 +20,13 @@ N_VA = 12           # VAP to VAN, 35 ohm: the master quad's r*G load lowers Va b
                     # (built as 2 N_VA branches of two units, whose midpoints form VMID)
 N_VB_TOP = 88       # VBP to VAP
 N_VB_BOTTOM = 90    # VAN to VBN
-N_TOP = 1           # enable switch to VBP, sets about 3 mA and Va near 0.1 V at 1.8 V
+# The top resistor, from the enable switch to VBP, sets the ladder current and so Va (near 0.1 V
+# at 1.8 V). One unit would carry up to 4.5 mA (ff, 1.98 V, res low, -40 C), 0.8 mA per um of
+# width. The device details of the SKY130 PDK (P+ poly precision resistors, operating ranges)
+# give valid models up to 500 uA/um and prefer 100 uA/um or less, so the top is a square of
+# TOP_SIDE banks in series, each of TOP_SIDE units in parallel: the same resistance as one unit,
+# and a tenth of its current in each.
+TOP_SIDE = 10
 
 
 def ratio():
@@ -50,10 +56,11 @@ def main():
         "xsp top ENB VDD VDD sky130_fd_pr__pfet_01v8 w=290 l=0.5 "
         "ad=84.1 as=84.1 pd=580.58 ps=580.58 $ about 50 ohm at ss, 1.62 V, -40 C; standard VT and 0.5 um long, so the open switch leaks nA where an lvt one leaks 35 uA",
         "",
-        f"* top, {N_TOP} unit" + "s" * (N_TOP > 1),
+        f"* top, {TOP_SIDE} banks of {TOP_SIDE} units, the resistance of one unit",
     ]
-    nodes = ["top"] + [f"t{s}" for s in range(1, N_TOP)] + ["VBP"]
-    lines += [unit(f"rt{s}", nodes[s], nodes[s + 1]) for s in range(N_TOP)]
+    nodes = ["top"] + [f"t{s}" for s in range(1, TOP_SIDE)] + ["VBP"]
+    for s in range(TOP_SIDE):
+        lines += bank(f"rt{s}_", nodes[s], nodes[s + 1], TOP_SIDE)
     lines += ["", f"* Vb top, {N_VB_TOP} units"] + bank("rbt", "VBP", "VAP", N_VB_TOP)
     lines += ["", f"* Va, {2 * N_VA} branches of two units"]
     for k in range(2 * N_VA):
