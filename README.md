@@ -16,7 +16,7 @@ SystemVerilog, and the code it finds sets the control voltage VC1 of every quad 
                  VC1,VC2 ▲ (filter code)
  IREF ─►[bias]─► I_S ─►[tap string]─►[selector F]      [selector M]─► master VC1,VC2
           │                  └──────────────────────────────┘
-          ├─► VCM, VB        [ladder, 2 mA while busy]─► ±Va/2 ─►[master integ, auto-zeroed]─► Vo ─►[StrongARM]◄─ ±Vb/2
+          ├─► VCM, VB        [ladder, on while busy]─► ±Va/2 ─►[master integ, auto-zeroed]─► Vo ─►[StrongARM]◄─ ±Vb/2
           │                                                  ▲ reset, integrate                 │ decision
  CLK,RST_N,RECAL,TM,CODE_IN ──►[pontune_cal, SystemVerilog]◄────────────────────────────────────┘
                                  ├─► filter code, master code, phases, sleep
@@ -67,7 +67,7 @@ From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-25 10:3
 ## Calibration
 
 Calibration runs after the release of RST_N and on each rising edge of RECAL seen while idle.
-The logic wakes the master, the comparator and the 3 mA reference ladder, then finds the 6-bit
+The logic wakes the master, the comparator and the reference ladder, then finds the 6-bit
 code from the MSB down. In each trial the master integrates Va through its quad for exactly one
 clock period, and the StrongARM compares the result with Vb on the falling edge of the hold
 cycle. The bit is cleared when Vo > Vb, since G/C is then too high.
