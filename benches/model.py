@@ -33,6 +33,7 @@ def main():
     print(f"model_code = {model_code}")
     print(f"model_corner_khz = {model_corner:.3f}")
     print(f"transistor_code = {transistor_code}")
+    print(f"code_difference = {model_code - transistor_code}")
     print(f"transistor_corner_khz = {transistor_corner:.3f}")
     print(f"model_corner_at_transistor_code_khz = {model.corner_hz(parameters, transistor_code) / 1e3:.3f}")
     print(f"transistor_cycles = {found.cycles}")
@@ -43,11 +44,13 @@ def main():
         print(f"trial{number}_transistor_margin_pct = {100 * (trial.vo / trial.vb - 1):.3f}")
         print(f"trial{number}_model_margin_pct = {100 * (predicted / parameters.vb - 1):.3f}")
     print(f"model_ucox_ua_per_v2 = {parameters.ucox * 1e6:.2f}")
+    print(f"model_square_per_v = {parameters.square:.4f}")
     print(f"model_cubic_per_v2 = {parameters.cubic:.4f}")
     print(f"model_load_ratio = {parameters.load_ratio:.3f}")
     print(f"model_opamp_gain_db = {20 * math.log10(parameters.opamp_gain):.2f}")
     print(f"model_opamp_unity_mhz = {parameters.opamp_unity_hz / 1e6:.2f}")
     print(f"model_capacitance_pf = {parameters.capacitance * 1e12:.3f}")
+    print(f"model_mirror_sigma_pct = {100 * model.mirror_sigma(parameters):.3f}")
     print(f"trim_error_pct = {100 * abs(model_corner / transistor_corner - 1):.3f}")
     return 0
 

@@ -20,10 +20,18 @@ Quads. Each quad passes G = (W/L) uCox (VC1 - VC2) between its input and output,
 W/L = 20.3/29.4 for Gin, Gfb, G2 and the master, and 28.7/29.4 for GQ. Each of its terminals
 sees r G, with r = (g1 + g2)/G = 1 + 2 Vov/dV, so a quad is the two-port
 i_in = G (r v_in - v_out), i_out = G (r v_out - v_in). The differential current into a virtual
-ground carries a residual third-order term, G v (1 + k3 v^2). The block run sweeps six quads on
-taps 0 to 63. uCox is fitted as u0 (1 + s dV), r as a + b/dV, and k3 is the mean over codes 32,
-40 and 48, the codes in use at the three corners. Each terminal also carries the gate
-capacitance of its two devices, Ct, from an ac run.
+ground follows
+
+    i = G v (1 + a2 |v| + a3 v^2)
+
+with a2 and a3 kept as square and cubic in the parameters. The a2 term is not analytic at v = 0. It comes from the devices' mobility, which depends on the
+gate's drive from whichever terminal is the source, and the source changes sides as v changes
+sign. The block run sweeps six quads on taps 0 to 63 with their outputs at VCM, and the odd
+part of the current over v, from 40 to 300 mV, is fitted as a quadratic in |v|: at tt,
+a2 = -0.048/V and a3 = -0.082/V^2, and the fit's G agrees with the quad's small-signal G of an
+ac run within 0.04%. uCox is fitted as u0 (1 + s dV), r as a + b/dV, and a2 and a3 are the
+means over codes 32, 40 and 48, the codes in use at the three corners. Each terminal also
+carries the gate capacitance of its two devices, Ct, from an ac run.
 
 Op-amp. A(s) = A0 (1 + s/wz) / ((1 + s A0/wt)(1 + s/w2)(1 + s/w3)): a dominant pole at wt/A0,
 where wt is the gain times frequency at 1 MHz, then a zero and two poles above wt, fitted to the
@@ -40,7 +48,7 @@ this reduces to the textbook Tow-Thomas, w0 = sqrt(Gfb G2)/C and Q = sqrt(Gfb G2
 tests check.
 
 Master and search. The master's quad integrates the ladder's Va (measured with the quad loading
-it) into C for one clock period, behind an auto-zero capacitor of 10 pF that shares the
+it) into C for one clock period, with G (1 + a2 Va + a3 Va^2) from its law, behind an auto-zero capacitor of 10 pF that shares the
 op-amp's input with its input capacitance. The states are the virtual ground and the op-amp's
 three, and the system is linear, so each phase is one matrix exponential. Vo is read when the
 comparator decides, 1.63 us after integration starts, and the bit is cleared when Vo > Vb. The
@@ -48,23 +56,43 @@ ramp loses about r G / (C wt) to the r G load on a virtual ground that lags the 
 and 8% at slow_cold, which is why the op-amp's mid-band gain matters. The six-step search is the
 logic's: from the MSB, a bit is kept while Vo stays below Vb.
 
-Distortion. The biquad is run in time with ideal integrators and third-order quads, and THD is
-the harmonic sum from the output's spectrum. The input and feedback quads' third harmonics
-nearly cancel, since at 20 kHz the output follows the input within 8 degrees.
+Distortion. The biquad is run in time with ideal integrators and the quads' law, and THD is
+the harmonic sum from the output's spectrum. For a quad input v = V sin(wt), the third harmonic
+of the current is G (a2 8 V^2 / (15 pi) + a3 V^3 / 4), so the a2 term's THD rises 6 dB for each
+doubling of the amplitude and the a3 term's 12 dB. The a2 term sets THD up to about 500 mVpp,
+and the a3 term above. The input and feedback quads' third harmonics nearly cancel, since at
+20 kHz the output follows the input within 8 degrees.
 
-Mismatch. Each instance draws the VT of every quad device from the kit's figure for
-nfet_01v8_lvt (5.46 mV um over sqrt(W L)). Each device is a series pair of 20.3 x 14.7 um
-halves, and G takes half the sum of four devices, so sigma(G)/G = sigma(VT) / (sqrt(2) dV) for
-one half's sigma(VT). The four filter quads and the master's quad draw independently. The MIM
-capacitors draw 4.7e-3 / sqrt(W L) per 50 x 50 um unit, four units a side. Every res_high_po of
-the tap string draws its body (2.06e-2 / sqrt(W L)) and head (6.3e-2 / sqrt(W)) from the kit's
-figures, read from cells/string.spice, and I_S draws from its two mirrors (sqrt(2) sigma(VT)
-2/Vov, with the sizes of the bias cell, 1.2% in all). The string and I_S move every tap for the
-master and the filter alike, so they decide which code an instance lands on but not the error
-between the two; without them every instance would land on the nominal code. The comparator's
-offset is the 0.18 mV sigma measured on its transistors (benches/blocks/strongarm_offset.sp, 30
-samples at tt), since its auto-zero leaves no figure that the kit gives directly. The ladder's
-resistor mismatch and the master op-amp's residual offset are not drawn.
+Mismatch. Every figure is the matching constant that ngspice draws here, from the global
+parameters of the SKY130 continuous models ("Matching constants", sw_mm_*), over sqrt(W L) in um.
+The kit's older per-device model files carry other figures (0.028 for cap_mim_m3_1, 0.03552 for
+the res_high_po body), but the simulator does not load them, so the transistor samples do not
+draw them either.
+
+=================  ==========================================  ===============================
+part               kit parameter                               figure
+=================  ==========================================  ===============================
+quad devices       sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt      5.456 mV um
+I_S PMOS mirror    sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt      10.89 mV um
+I_S NMOS mirror    sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt      5.456 mV um
+MIM capacitor      sw_mm_cmim                                  4.7e-3 over sqrt(W L)
+res_high_po body   sw_mm_sky130_fd_pr__res_high_po             2.06e-2 over sqrt(W L)
+res_high_po head   sw_mm_sky130_fd_pr__res_generic_po_head     6.3e-2 over sqrt(W)
+=================  ==========================================  ===============================
+
+Each quad device is a series pair of 20.3 x 14.7 um halves, and G takes half the sum of four
+devices, so sigma(G)/G = sigma(VT) / (sqrt(2) dV) for one half's sigma(VT). The four filter
+quads and the master's quad draw independently. Each integrating capacitor is four 50 x 50 um
+units that draw apart. Every res_high_po of the tap string draws its body and head, with the
+sizes read from cells/string.spice. I_S draws from its two mirrors,
+sigma(I)/I = sqrt(sum of (gm/ID sigma(VT))^2) over the four devices, with the sizes read from
+cells/bias.spice (xmn0, xmn1, xmp0, xmps) and gm/ID of each mirror from the block run's operating
+point (4.8/V for the NMOS and 14.0/V for the PMOS at tt, 0.92% in all). The string and I_S move
+every tap for the master and the filter alike, so they decide which code an instance lands on
+but not the error between the two. The comparator's offset is the 0.18 mV sigma measured on its
+transistors (benches/blocks/strongarm_offset.sp, 30 samples at tt), since its auto-zero leaves no
+figure that the kit gives directly. The ladder's resistor mismatch and the master op-amp's
+residual offset are not drawn.
 
 Model bench
 -----------
@@ -76,35 +104,125 @@ d_cosim from power-up (benches/model_search.cir: bias, string, selector M, ladde
 comparator, with the filter's measured load on VB, VCM and tap T32), which makes the same six
 decisions as the whole circuit in about a minute, and then takes the filter's ac at the code the
 transistors found. It prints the model's and the transistors' codes and corners, each trial's Vo
-against Vb on both, the fitted parameters, and model.trim_error_pct, the model's trimmed corner
-against the transistors', which the row model_agreement holds to 2%.
+against Vb on both, the fitted parameters, model.code_difference (the model's code less the
+transistors'), which the row model_code holds to 0, and model.trim_error_pct, the model's
+trimmed corner against the transistors', which the row model_agreement holds to 2%. One code is
+a 2% step, so a model one code off can still meet model_agreement, and model_code is the row
+that catches it.
 
 Agreement
 ---------
 
-In the ``make model`` run named in the records (commit ff5472a), the model trims to the
-transistors' code at tt, slow_cold and fast_hot (37, 33, 44), and each trial's Vo - Vb agrees
-within 0.6% of Vb. trim_error_pct is 0.57, 0.35 and 0.73%, and all of it is the filter: the
-model's corner at the transistors' code sits 0.4 to 0.8% below theirs (200.49 against
-201.63 kHz at tt). About 0.3% of that is integrator 1's layout, which the transistors see
-extracted and the model does not: at tt the schematic gives 201.10 kHz at code 37 against
-201.65 kHz extracted (model bench through ``signoff sim --schematic``). The rest is the op-amp's
-in-circuit load, which differs between the two integrators while the model takes integrator 2's
-for both.
+The model bench at each corner through ``signoff sim``, on the commit that adds the quads' |v|
+term and the mirrors' gm/ID (schematic, integrator 1 extracted), gives:
 
-The model's THD has only the quads' cubic term. At tt it gives -61.0 dB at 400 mVpp against
-the transistors' -60.7 dB, and -44.2 against -46.5 dB at 1 Vpp; at 100 mVpp it gives -85.3 dB
-where the transistors give -73.9 dB, since what is left there comes from the op-amps and the
-common-mode loops, which the model leaves out.
+=========  ==========  ===========  ===============  ================  ==============
+corner     model code  transistor   model corner     transistor        trim error
+                       code         (kHz)            corner (kHz)      (%)
+=========  ==========  ===========  ===============  ================  ==============
+tt         37          37           201.18           201.63            0.224
+slow_cold  33          33           199.76           199.77            0.002
+fast_hot   44          44           203.03           203.11            0.036
+=========  ==========  ===========  ===============  ================  ==============
+
+code_difference is 0 at all three. The records of the last ``make model`` (commit ff5472a)
+predate the quads' |v| term and show 0.57, 0.35 and 0.73%. The v^2 fit then lost the |v| term
+to a G 0.35% low at every code (note 50 in the design notes), which took the filter's corner
+down with it. What is left at tt is mostly integrator 1's layout, which the transistors see
+extracted and the model does not: at tt the schematic gave 201.10 kHz at code 37 against
+201.65 kHz extracted (model bench through ``signoff sim --schematic``, before the |v| term). The
+model also takes integrator 2's op-amp load for both integrators.
+
+THD at tt, the model at code 37 (parameters of the tt run above) against the thd bench on
+the transistors in the records (schematic, integrator 1 extracted):
+
+===========  ==========  ===============
+output mVpp  model (dB)  transistors (dB)
+===========  ==========  ===============
+100          -74.5       -73.9
+400          -59.9       -60.7
+1000         -47.9       -46.5
+===========  ==========  ===============
+
+Both rise about 6.6 dB per doubling from 100 to 400 mVpp, which is the |v| term. With the v^2
+term alone the model gave -85.3 dB at 100 mVpp. At 400 mVpp the model gives -59.6 dB at
+slow_cold and -59.1 dB at fast_hot. At fast_hot a3 changes sign (+0.081/V^2), and the model's THD
+at 1 Vpp is -55.5 dB.
+
+Trim yield
+----------
 
 The trimmed corner's spread is set by where the search's threshold falls between two codes 2%
-apart, more than by the error between master and filter. The first yield run drew only the quads,
-capacitors and comparator, and every instance landed on the nominal code with a sigma of 0.2 to
-0.3%, while the transistor mismatch samples of the whole run then in hand (commit 3fbdfc0) spread
-over two codes and from 199.8 to 204.8 kHz. Those samples showed why: at a fixed code their
-filter corner moved by up to 1.5%, which only something common to master and filter can do, and
-I_S and the tap string are that. With those drawn, the model's instances spread over codes 35 to
-39 at tt with a sigma of 0.63% (0.69% at slow_cold, 0.57% at fast_hot), and all 600 stay within
-194 to 206 kHz. The datasheet's histogram of the trimmed corner sets the 600 instances beside the
-15 transistor samples of the run it names. The model's instances centre about 0.6% lower, as its
-corner at a fixed code does.
+apart, more than by the error between master and filter. The first yield run drew only the
+quads, capacitors and comparator, and every instance landed on the nominal code (note 40 in the
+design notes). I_S and the tap string are common to master and filter, and with those drawn,
+200 instances a corner (seed 2026, parameters of the runs above) give:
+
+=========  ==========  ==========  ==========  ==========  ======
+corner     mean kHz    sigma %     least kHz   most kHz    codes
+=========  ==========  ==========  ==========  ==========  ======
+tt         201.24      0.614       198.38      204.07      36-39
+slow_cold  199.81      0.673       195.97      203.29      31-35
+fast_hot   202.67      0.537       199.70      205.18      43-45
+=========  ==========  ==========  ==========  ==========  ======
+
+Against the five transistor mismatch samples a corner listed in the records, the model's mean
+is 0.98% low at tt, 0.77% low at slow_cold and 0.12% high at fast_hot. The model's nominal
+corner accounts for 0.22% at tt and almost none elsewhere. The rest is the samples' own mean,
+which sits 0.78% (tt), 0.79% (slow_cold) and -0.33% (fast_hot) from the transistors' corner
+without mismatch. Every draw of the model has zero mean, so no drawn part can move the mean, and
+nothing in the circuit is known to move it either. Note that sample N takes seed N at every
+corner (``.option seed`` in each sample's header), and the five order nearly alike at the three
+corners (sample 5 highest at each), so they are five draws and not fifteen. Five draws have a
+standard error of about 0.27%, so the offset at tt and slow_cold is about three of those. We
+state it as an open offset and do not correct for it. Moving the model's instances up by it
+takes 2 of the 200 tt instances above 206 kHz, and none at slow_cold or fast_hot.
+
+Tests
+-----
+
+tests/test_model.py checks each equation against a value worked out by hand or by an
+independent route (the op-amp's state form against its transfer function, THD against a
+first-order perturbation of the quad law), and each fit on synthetic block runs with known
+answers, where a missing or garbled file must raise the model's ModelError or the measurement's
+MeasureError. To check that the tests would see a slip, each of the 30 one-line slips below was
+applied to a scratch copy of the model, and the tests were run. Every slip fails at least one
+test (first failing test named).
+
+=============================================  =========  ================================================
+slip                                           file       first failing test
+=============================================  =========  ================================================
+lead resistor's sign                           pontune    op_amp_lag_raises_q_and_lead_resistors_cancel_it
+op-amp zero and second pole swapped            pontune    opamp_gain_is_its_equation
+state-form factor inverted                     pontune    opamp_state_form_has_the_same_gain
+uCox slope's sign                              pontune    conductance_follows_width_tap_and_mobility_slope
+load ratio slope's sign                        pontune    load_ratio_follows_one_over_dv
+GQ at the width of G                           pontune    response_of_an_ideal_circuit_is_butterworth
+search keeps the bit on the wrong answer       pontune    search_finds_every_threshold
+comparator offset's sign                       pontune    instance_comparator_offset_moves_the_threshold
+master quad's a3 doubled                       pontune    master_ramp_takes_the_quad_law_at_va
+THD a3 doubled                                 pontune    thd_follows_the_quad_law
+THD a2 doubled                                 pontune    thd_follows_the_quad_law
+THD amplitude doubled                          pontune    thd_of_linear_quads_is_nil_at_the_asked_amplitude
+quad sigma doubled                             pontune    quad_sigma_follows_area_and_control_voltage
+capacitor sigma doubled                        pontune    capacitor_sigma_of_four_units
+capacitor sigma dropped from the filter        pontune    filter_and_master_errors_follow_their_draws
+master capacitor's sign                        pontune    filter_and_master_errors_follow_their_draws
+master quad error's sign                       pontune    filter_and_master_errors_follow_their_draws
+mirror sigma doubled                           pontune    mirror_sigma_from_sizes_and_gm_per_id
+mirror sigma dropped                           pontune    mirror_draw_scales_every_tap
+resistor head mismatch dropped                 pontune    string_resistor_sigma_is_body_and_head
+DRIVE doubled                                  fit        admittances_give_the_capacitances
+VB's sign in the tap fit                       fit        taps_are_measured_from_vb
+uCox slope's sign                              fit        parameters_of_a_whole_block_run
+load ratio's sign                              fit        parameters_of_a_whole_block_run
+output sweep's sign                            fit        quad_fit_recovers_conductance_law_and_ratio
+a2's sign                                      fit        quad_fit_recovers_conductance_law_and_ratio
+two capacitor units for four                   fit        parameters_of_a_whole_block_run
+terminal capacitance not shared by the quads   fit        admittances_give_the_capacitances
+mid-band gain read at 2 MHz                    fit        opamp_fit_recovers_gain_zero_and_poles
+op-amp poles taken in either order             fit        opamp_fit_recovers_gain_zero_and_poles
+=============================================  =========  ================================================
+
+Note that pytest.approx adds an absolute tolerance of 1e-12 by default, which swallows any
+capacitance. The capacitance checks set abs=0, and without it the DRIVE slip passed.

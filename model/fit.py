@@ -9,7 +9,7 @@ from model import measure
 from model.pontune import CODES, QUAD_LENGTH, WIDTH_G, ModelError, Parameters
 
 QUAD_CODES = [0, 16, 32, 40, 48, 63]
-CUBIC_CODES = [32, 40, 48]
+LAW_CODES = [32, 40, 48]
 LOAD_CODE = 37
 FIT_LOW = 0.04
 FIT_HIGH = 0.3
@@ -28,10 +28,10 @@ def taps(path):
 
 
 def quad_sweeps(path_in, path_out):
-    """Conductance G, cubic term and load ratio r of each swept quad.
+    """Conductance G, square and cubic terms and load ratio r of each swept quad.
 
     The input sweep holds the outputs at VCM: the odd part of the current over v gives
-    G (1 + cubic v^2). The output sweep holds the inputs at VCM: its slope is r G.
+    G (1 + square |v| + cubic v^2). The output sweep holds the inputs at VCM: its slope is r G.
     """
     columns = measure.read_columns(path_in, 2 * len(QUAD_CODES))
     v = columns[0]
@@ -48,7 +48,7 @@ def quad_sweeps(path_in, path_out):
     for n, code in enumerate(QUAD_CODES):
         current = columns[2 * n + 1]
         odd = (current - current[::-1]) / 2
-        slope, g = np.polyfit(v[positive] ** 2, odd[positive] / v[positive], 1)
+        cubic, square, g = np.polyfit(v[positive], odd[positive] / v[positive], 2)
         if g <= 0:
             raise ModelError(f"quad at code {code} passes G = {g:.3g} S, not a positive conductance")
         # odd part of the output sweep, linear and cubic, so that neither an offset nor the
@@ -58,7 +58,7 @@ def quad_sweeps(path_in, path_out):
         load = -np.polyfit(vx, odd_out, 3)[-2]
         if load <= g:
             raise ModelError(f"quad at code {code}: r G = {load:.3g} S is not above G = {g:.3g} S")
-        fitted[code] = {"g": g, "cubic": slope / g, "r": load / g}
+        fitted[code] = {"g": g, "square": square / g, "cubic": cubic / g, "r": load / g}
     return fitted
 
 
@@ -116,7 +116,7 @@ def parameters(folder, printed, corner):
         unit, terminal, opamp_input = admittances(folder / "model_admittance.txt")
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
-    for name in ("va_v", "vb_tap_v", "rz1_ohm", "rz2_ohm"):
+    for name in ("va_v", "vb_tap_v", "rz1_ohm", "rz2_ohm", "nmos_mirror_gm_per_id", "pmos_mirror_gm_per_id"):
         if name not in printed or not math.isfinite(printed[name]):
             raise ModelError(f"the block runs printed no {name}")
 
@@ -134,13 +134,16 @@ def parameters(folder, printed, corner):
         corner=corner,
         ucox=float(a),
         ucox_slope=float(b / a),
-        cubic=float(np.mean([quads[code]["cubic"] for code in CUBIC_CODES])),
+        square=float(np.mean([quads[code]["square"] for code in LAW_CODES])),
+        cubic=float(np.mean([quads[code]["cubic"] for code in LAW_CODES])),
         load_ratio=float(r_offset + r_slope / tap[LOAD_CODE]),
         load_ratio_slope=float(r_slope),
         terminal_cap=float(terminal),
         **{f"opamp_{name}": float(value) for name, value in zip(OPAMP_NAMES, filter_amp)},
         **{f"master_opamp_{name}": float(value) for name, value in zip(OPAMP_NAMES, master_amp)},
         opamp_input_cap=float(opamp_input),
+        nmos_mirror_gm_per_id=float(printed["nmos_mirror_gm_per_id"]),
+        pmos_mirror_gm_per_id=float(printed["pmos_mirror_gm_per_id"]),
         capacitance=float(CAP_UNITS * unit),
         lead1=float(printed["rz1_ohm"]),
         lead2=float(printed["rz2_ohm"]),

@@ -27,21 +27,27 @@ HALF_LENGTH = 14.7
 # hold cycle to the strobe, and the preamplifier's 130 ns of offset storage
 DECISION_TIME = PERIOD + 0.5 * PERIOD + 130e-9
 
-# kit mismatch (sigma of VT is A / sqrt(W L), in V and um) and the measured comparator offset
-AVT_NFET_LVT = 5.46e-3
-AVT_PFET_LVT = 10.9e-3
-MIM_MATCH = 4.7e-3          # per sqrt(W L) of one capacitor
+# Kit mismatch, as ngspice draws it here: the matching constants of the SKY130 continuous models'
+# global parameters (sw_mm_*), each divided by sqrt(W L) in um, or sqrt(W) for a resistor head.
+# The legacy per-device model files of the kit carry other figures (cap_mim_m3_1 0.028,
+# res_high_po body 0.03552), which the simulator does not load.
+AVT_NFET_LVT = 5.456e-3     # sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt (V um)
+AVT_PFET_LVT = 1.089e-2     # sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt (V um)
+MIM_MATCH = 4.7e-3          # sw_mm_cmim, of one capacitor
 MIM_UNIT_SIDE = 50.0
-POLY_BODY_MATCH = 2.06e-2   # res_high_po body, per sqrt(W L)
-POLY_HEAD_MATCH = 6.3e-2    # res_high_po head, per sqrt(W)
+MIM_UNITS = 4
+POLY_BODY_MATCH = 2.06e-2   # sw_mm_sky130_fd_pr__res_high_po
+POLY_HEAD_MATCH = 6.3e-2    # sw_mm_sky130_fd_pr__res_generic_po_head
 POLY_SHEET = 325.0          # ohm/sq
 POLY_HEAD = 345.8           # ohm um, one head a resistor as the kit models it
 COMPARATOR_OFFSET_SIGMA = 0.18e-3
 
-# I_S: the NMOS mirror from IREF (5/10 um pairs, 10 uA, Vov about 0.38 V at uCox 270 uA/V^2) and
-# the PMOS mirror (200/4 um pairs, Vov near 0.1 V as sized); sigma(I)/I = sqrt(2) sigma(VT) 2 / Vov
-MIRRORS = [(AVT_NFET_LVT, 5.0, 10.0, 0.38), (AVT_PFET_LVT, 200.0, 4.0, 0.1)]
-STRING = Path(__file__).resolve().parent.parent / "cells" / "string.spice"
+# I_S comes through two mirrors of the bias cell: the NMOS pair from IREF and the PMOS pair
+# into the string's top, STOP
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+STRING = CELLS / "string.spice"
+BIAS = CELLS / "bias.spice"
+MIRRORS = [("nmos", ("xmn0", "xmn1"), AVT_NFET_LVT), ("pmos", ("xmp0", "xmps"), AVT_PFET_LVT)]
 
 
 class ModelError(ValueError):
@@ -55,7 +61,8 @@ class Parameters:
     corner: str
     ucox: float                # effective mobility times Cox of the quads (A/V^2)
     ucox_slope: float          # its change with the control voltage dV (1/V)
-    cubic: float               # G(v) = G (1 + cubic v^2), v the quad's differential input (1/V^2)
+    square: float              # G(v) = G (1 + square |v| + cubic v^2), v the quad's differential input (1/V)
+    cubic: float               # (1/V^2)
     load_ratio: float          # r = (g1 + g2) / G, what a quad terminal sees against G
     load_ratio_slope: float    # dr/d(1/dV), since r = 1 + 2 Vov / dV
     terminal_cap: float        # gate capacitance on one quad terminal (F)
@@ -70,6 +77,8 @@ class Parameters:
     master_opamp_pole2_hz: float
     master_opamp_pole3_hz: float
     opamp_input_cap: float     # op-amp input capacitance per side (F)
+    nmos_mirror_gm_per_id: float   # gm / ID of the I_S mirrors' devices at their operating point (1/V)
+    pmos_mirror_gm_per_id: float
     capacitance: float         # integrating capacitor per side (F), four MIM units
     lead1: float               # lead resistor of integrator 1 (ohm)
     lead2: float               # lead resistor of integrator 2 (ohm)
@@ -92,7 +101,8 @@ class Parameters:
                 raise ModelError(f"{item.name} is not a finite number: {value!r}")
         positive = ["ucox", "load_ratio", "terminal_cap", "opamp_gain", "opamp_unity_hz", "opamp_zero_hz",
                     "opamp_pole2_hz", "opamp_pole3_hz", "master_opamp_gain", "master_opamp_unity_hz",
-                    "master_opamp_zero_hz", "master_opamp_pole2_hz", "master_opamp_pole3_hz", "opamp_input_cap", "capacitance", "lead1", "lead2", "va", "vb"]
+                    "master_opamp_zero_hz", "master_opamp_pole2_hz", "master_opamp_pole3_hz", "opamp_input_cap",
+                    "nmos_mirror_gm_per_id", "pmos_mirror_gm_per_id", "capacitance", "lead1", "lead2", "va", "vb"]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive: {getattr(self, name)!r}")
@@ -135,9 +145,9 @@ def load_ratio(p, code):
     return p.load_ratio + p.load_ratio_slope * (1 / p.taps[code] - 1 / p.taps[37])
 
 
-def quad_current(g, v, cubic):
-    """Differential current of a quad into a virtual ground, with its residual third-order term."""
-    return g * v * (1 + cubic * v * v)
+def quad_current(g, v, square, cubic):
+    """Differential current of a quad into a virtual ground, G v (1 + square |v| + cubic v^2)."""
+    return g * v * (1 + square * abs(v) + cubic * v * v)
 
 
 # op-amp
@@ -299,7 +309,7 @@ def master_output(p, code, error=0.0):
     between X and the op-amp input, which carries the op-amp's input capacitance, so the op-amp
     sees a share of vX. C dvO/dt is taken out of the X node by substitution.
     """
-    g = conductance(p, code, WIDTH_G, error) * (1 + p.cubic * p.va ** 2)
+    g = quad_current(conductance(p, code, WIDTH_G, error), p.va, p.square, p.cubic) / p.va
     r = load_ratio(p, code)
     c = p.capacitance
     c_az = AUTO_ZERO_CAP * p.capacitance / 20e-12
@@ -344,22 +354,22 @@ def decision_table(p):
 # distortion
 
 def thd_db(p, code, output_vpp, tone=20e3, periods=6, steps=400):
-    """THD of the filter output for a tone, from a time-domain run with third-order quads.
+    """THD of the filter output for a tone, from a time-domain run of the quads' own law.
 
-    The integrators are taken ideal here: only the quads' residual cubic term distorts.
+    The integrators are taken ideal here: only the quads' square and cubic terms distort.
     """
     f = filter_at(p, code)
     s = 2j * math.pi * tone
     gain = abs(f.g_in * f.g_2 / (s * s * f.c1 * f.c2 + s * f.c2 * f.g_q + f.g_fb * f.g_2))
     amplitude = output_vpp / 2 / gain
-    k = p.cubic
+    law = (p.square, p.cubic)
     dt = 1 / tone / steps
 
     def slope(t, state):
         o1, o2 = state
         vin = amplitude * math.sin(2 * math.pi * tone * t)
-        i1 = quad_current(f.g_in, vin, k) - quad_current(f.g_q, o1, k) - quad_current(f.g_fb, o2, k)
-        return np.array([i1 / f.c1, quad_current(f.g_2, o1, k) / f.c2])
+        i1 = quad_current(f.g_in, vin, *law) - quad_current(f.g_q, o1, *law) - quad_current(f.g_fb, o2, *law)
+        return np.array([i1 / f.c1, quad_current(f.g_2, o1, *law) / f.c2])
 
     state = np.zeros(2)
     time = np.arange(periods * steps) * dt
@@ -383,13 +393,39 @@ def quad_sigma(p, code, width):
     return half / math.sqrt(2) / p.taps[code]
 
 
-def mirror_sigma():
-    """sigma(I_S)/I_S from the two mirrors between IREF and the string."""
-    return math.sqrt(sum((math.sqrt(2) * a / math.sqrt(w * l) * 2 / vov) ** 2 for a, w, l, vov in MIRRORS))
+def capacitor_sigma():
+    """sigma(C)/C of one integrating capacitor, four MIM units that draw apart."""
+    return MIM_MATCH / MIM_UNIT_SIDE / math.sqrt(MIM_UNITS)
+
+
+def device_sizes(path, names):
+    """(W, L) in um of the named devices of a netlist."""
+    sizes = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in names:
+            size = dict(word.split("=") for word in words if "=" in word)
+            sizes[words[0].lower()] = (float(size["w"]), float(size["l"]))
+    if missing := set(names) - sizes.keys():
+        raise ModelError(f"{path} holds no {sorted(missing)}")
+    return [sizes[name] for name in names]
+
+
+def mirror_sigma(p, path=BIAS):
+    """sigma(I_S)/I_S from the two mirrors between IREF and the string: (gm/ID) sigma(VT) of each device."""
+    if not Path(path).is_file():
+        raise ModelError(f"{path} does not exist")
+    total = 0.0
+    for kind, names, avt in MIRRORS:
+        gm_per_id = getattr(p, f"{kind}_mirror_gm_per_id")
+        total += sum((gm_per_id * avt / math.sqrt(w * l)) ** 2 for w, l in device_sizes(path, names))
+    return math.sqrt(total)
 
 
 def string_resistors(path=STRING):
     """(from, to, R, sigma of R) of each res_high_po in the tap string, in the netlist's order."""
+    if not Path(path).is_file():
+        raise ModelError(f"{path} does not exist")
     resistors = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
@@ -424,42 +460,49 @@ def tap_resistances(resistors, errors):
     return np.array(taps)
 
 
+DRAWS = ("g_in", "g_q", "g_fb", "g_2", "master", "c1", "c2", "cm", "comparator", "mirror")
+
+
 def draw_instance(rng, resistors):
-    """Unit normal draws for one instance: four filter quads, the master quad, two capacitors, the
-    comparator, I_S, and one for each string resistor."""
-    draw = {name: rng.standard_normal() for name in ("g_in", "g_q", "g_fb", "g_2", "master", "c1", "c2", "cm", "comparator", "mirror")}
+    """Unit normal draws for one instance: four filter quads, the master quad, the three capacitors,
+    the comparator, I_S, and one for each string resistor."""
+    draw = {name: rng.standard_normal() for name in DRAWS}
     draw["string"] = rng.standard_normal(len(resistors))
     return draw
+
+
+def instance_taps(p, draw, resistors):
+    """The parameters with I_S and the string's resistors drawn, which move every tap of master and filter alike."""
+    nominal = tap_resistances(resistors, np.zeros(len(resistors)))
+    errors = draw["string"] * np.array([sigma / r for _, _, r, sigma in resistors])
+    scale = tap_resistances(resistors, errors) / nominal * (1 + draw["mirror"] * mirror_sigma(p))
+    return replace(p, taps=[float(tap * factor) for tap, factor in zip(p.taps, scale)])
+
+
+def filter_errors(p, draw, code):
+    """Relative errors of the filter's quads and capacitors at a code."""
+    return {
+        "g_in": draw["g_in"] * quad_sigma(p, code, WIDTH_G),
+        "g_q": draw["g_q"] * quad_sigma(p, code, WIDTH_Q),
+        "g_fb": draw["g_fb"] * quad_sigma(p, code, WIDTH_G),
+        "g_2": draw["g_2"] * quad_sigma(p, code, WIDTH_G),
+        "c1": draw["c1"] * capacitor_sigma(),
+        "c2": draw["c2"] * capacitor_sigma(),
+    }
+
+
+def master_error(p, draw, code):
+    """Relative error of the master's ramp G / C: its quad's G up, its capacitor down."""
+    return draw["master"] * quad_sigma(p, code, WIDTH_G) - draw["cm"] * capacitor_sigma()
 
 
 def instance_corner(p, draw, resistors):
     """Trimmed code and corner of one instance with its mismatch.
 
-    I_S and the string's resistors move every tap for the master and the filter alike, so they
-    shift which code the search lands on; the quads, capacitors and comparator set the error
-    between the master and the filter.
+    I_S and the string's resistors shift which code the search lands on; the quads, capacitors
+    and comparator set the error between the master and the filter.
     """
-    cap_sigma = MIM_MATCH / MIM_UNIT_SIDE / 2
-    nominal = tap_resistances(resistors, np.zeros(len(resistors)))
-    errors = draw["string"] * np.array([sigma / r for _, _, r, sigma in resistors])
-    scale = tap_resistances(resistors, errors) / nominal * (1 + draw["mirror"] * mirror_sigma())
-    q = replace(p, taps=[float(tap * factor) for tap, factor in zip(p.taps, scale)])
-
-    def filter_errors(code):
-        return {
-            "g_in": draw["g_in"] * quad_sigma(q, code, WIDTH_G),
-            "g_q": draw["g_q"] * quad_sigma(q, code, WIDTH_Q),
-            "g_fb": draw["g_fb"] * quad_sigma(q, code, WIDTH_G),
-            "g_2": draw["g_2"] * quad_sigma(q, code, WIDTH_G),
-            "c1": draw["c1"] * cap_sigma,
-            "c2": draw["c2"] * cap_sigma,
-        }
-
+    q = instance_taps(p, draw, resistors)
     offset = draw["comparator"] * COMPARATOR_OFFSET_SIGMA
-
-    def decide(code):
-        master = draw["master"] * quad_sigma(q, code, WIDTH_G) - draw["cm"] * cap_sigma
-        return decision(q, code, master, offset)
-
-    code = search(decide)
-    return code, corner_hz(q, code, filter_errors(code))
+    code = search(lambda trial: decision(q, trial, master_error(q, draw, trial), offset))
+    return code, corner_hz(q, code, filter_errors(q, draw, code))

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import fit
+from model import fit, measure
 from model import pontune as model
 from model.pontune import ModelError, Parameters
 
@@ -17,18 +17,65 @@ TWO_PI = 2 * math.pi
 def ideal(**changes):
     """Parameters of an ideal circuit: huge op-amp gain and bandwidth, no parasitics, taps 1.02 apart."""
     values = dict(
-        corner="tt", ucox=270e-6, ucox_slope=0.0, cubic=0.0, load_ratio=5.0, load_ratio_slope=0.0,
+        corner="tt", ucox=270e-6, ucox_slope=0.0, square=0.0, cubic=0.0, load_ratio=5.0, load_ratio_slope=0.0,
         terminal_cap=1e-21, opamp_gain=1e9, opamp_unity_hz=1e15, opamp_zero_hz=1e18,
         opamp_pole2_hz=1e17, opamp_pole3_hz=1e17, master_opamp_gain=1e9, master_opamp_unity_hz=1e15,
         master_opamp_zero_hz=1e18, master_opamp_pole2_hz=1e17, master_opamp_pole3_hz=1e17,
-        opamp_input_cap=1e-21, capacitance=20e-12,
+        opamp_input_cap=1e-21, nmos_mirror_gm_per_id=4.8, pmos_mirror_gm_per_id=14.0, capacitance=20e-12,
         lead1=1e-6, lead2=1e-6, va=0.1, vb=0.127, taps=[0.066 * 1.02 ** k for k in range(64)],
     )
     values.update(changes)
     return Parameters(**values)
 
 
-# equations
+# quads
+
+def test_conductance_follows_width_tap_and_mobility_slope():
+    p = ideal(ucox_slope=-0.5)
+    dv = p.taps[10]
+    assert model.conductance(p, 10) == pytest.approx(20.3 / 29.4 * 270e-6 * (1 - 0.5 * dv) * dv, rel=1e-12)
+    assert model.conductance(p, 10, model.WIDTH_Q) / model.conductance(p, 10) == pytest.approx(28.7 / 20.3)
+    assert model.conductance(p, 10, error=0.01) / model.conductance(p, 10) == pytest.approx(1.01)
+
+
+def test_load_ratio_follows_one_over_dv():
+    p = ideal(load_ratio=5.0, load_ratio_slope=0.2)
+    assert model.load_ratio(p, 37) == pytest.approx(5.0)
+    assert model.load_ratio(p, 10) == pytest.approx(5.0 + 0.2 * (1 / p.taps[10] - 1 / p.taps[37]))
+    assert model.load_ratio(p, 10) > 5.0
+
+
+def test_quad_law_is_odd_with_square_and_cubic_terms():
+    assert model.quad_current(2e-5, 0.1, -0.05, -0.1) == pytest.approx(2e-5 * 0.1 * (1 - 0.005 - 0.001))
+    assert model.quad_current(2e-5, -0.1, -0.05, -0.1) == pytest.approx(-2e-5 * 0.1 * (1 - 0.005 - 0.001))
+
+
+# op-amp
+
+AMP = model.OpAmp(gain=5000.0, unity_hz=20e6, zero_hz=40e6, pole2_hz=80e6, pole3_hz=300e6)
+
+
+def opamp_equation(amp, frequency):
+    s = 2j * math.pi * frequency
+    w = {name: TWO_PI * getattr(amp, name) for name in ("unity_hz", "zero_hz", "pole2_hz", "pole3_hz")}
+    return amp.gain * (1 + s / w["zero_hz"]) / (
+        (1 + s * amp.gain / w["unity_hz"]) * (1 + s / w["pole2_hz"]) * (1 + s / w["pole3_hz"]))
+
+
+def test_opamp_gain_is_its_equation():
+    frequency = np.array([1e3, 1e6, 30e6, 100e6, 500e6])
+    assert model.opamp_gain(AMP, 2j * math.pi * frequency) == pytest.approx(opamp_equation(AMP, frequency), rel=1e-12)
+
+
+def test_opamp_state_form_has_the_same_gain():
+    a, b, c = model.opamp_states(AMP)
+    for frequency in (1e3, 1e6, 30e6, 100e6, 500e6):
+        s = 2j * math.pi * frequency
+        states = c @ np.linalg.solve(s * np.eye(3) - a, b)
+        assert states == pytest.approx(opamp_equation(AMP, frequency), rel=1e-9)
+
+
+# filter
 
 def test_butterworth_pair_gives_q_and_textbook_corner():
     g = TWO_PI * 200e3 * 20e-12
@@ -41,7 +88,7 @@ def test_butterworth_pair_gives_q_and_textbook_corner():
 def test_response_of_an_ideal_circuit_is_butterworth():
     p = ideal()
     f = model.filter_at(p, 37)
-    corner = TWO_PI * 0 + math.sqrt(f.g_fb * f.g_2) / f.c1 / TWO_PI
+    corner = math.sqrt(f.g_fb * f.g_2) / f.c1 / TWO_PI
     frequency = np.array([1e3, corner, 10 * corner])
     h = np.abs(model.response(p, f, frequency))
     assert h[1] / h[0] == pytest.approx(1 / math.sqrt(2), rel=2e-3)
@@ -56,15 +103,22 @@ def test_corner_follows_capacitance_and_code():
     assert model.corner_hz(p, 31) / base == pytest.approx(1.02, rel=1e-3)
 
 
-def test_finite_gain_bandwidth_lowers_the_corner_and_lead_resistors_restore_it():
-    p = ideal(opamp_gain=3000, opamp_unity_hz=20e6, terminal_cap=3e-12)
-    plain = model.corner_hz(p, 37)
-    assert plain != pytest.approx(model.corner_hz(ideal(), 37), rel=5e-3)
-    # the lead resistor cancels the lag of the integrator when Rz C = (1 + Cvg / C) / wt
-    lead = (1 + 4e-12 / 20e-12) / (TWO_PI * 20e6) / 20e-12
-    leaded = model.corner_hz(replace(p, lead1=lead, lead2=lead), 37)
-    assert abs(leaded / plain - 1) > 1e-3
+def test_op_amp_lag_raises_q_and_lead_resistors_cancel_it():
+    # no r G load here, so that only the integrators' phase lag moves |H| at the corner
+    p = ideal(load_ratio=1e-6, opamp_gain=1e6, opamp_unity_hz=20e6, opamp_zero_hz=1e12, opamp_pole2_hz=1e12,
+              opamp_pole3_hz=1e12)
+    f = model.filter_at(p, 37)
+    corner = np.array([math.sqrt(f.g_fb * f.g_2) / f.c1 / TWO_PI])
+    reference = abs(model.response(replace(p, opamp_gain=1e9, opamp_unity_hz=1e15), f, corner)[0])
+    plain = abs(model.response(p, f, corner)[0]) / reference - 1
+    # an integrator with A = wt / s and Rz C = 1 / wt is ideal again
+    lead = 1 / (TWO_PI * 20e6 * p.capacitance)
+    leaded = abs(model.response(replace(p, lead1=lead, lead2=lead), f, corner)[0]) / reference - 1
+    assert plain > 0.01
+    assert abs(leaded) < 0.05 * plain
 
+
+# master and search
 
 def test_master_ramp_of_an_ideal_integrator():
     p = ideal()
@@ -74,6 +128,12 @@ def test_master_ramp_of_an_ideal_integrator():
         p.va * g * model.PERIOD / 40e-12, rel=1e-3)
 
 
+def test_master_ramp_takes_the_quad_law_at_va():
+    p = ideal(square=-0.05, cubic=-0.1)
+    factor = 1 - 0.05 * p.va - 0.1 * p.va ** 2
+    assert model.master_output(p, 37) / model.master_output(ideal(), 37) == pytest.approx(factor, rel=3e-4)
+
+
 def test_finite_op_amp_loses_ramp_by_r_g_over_c_wt():
     p = ideal(master_opamp_gain=1e6, master_opamp_unity_hz=20e6)
     g = model.conductance(p, 37)
@@ -81,16 +141,8 @@ def test_finite_op_amp_loses_ramp_by_r_g_over_c_wt():
     loss = 1 - model.master_output(p, 37) / ideal_output
     # the r G load on a virtual ground that moves by the ramp rate over wt
     expected = p.load_ratio * g / (p.capacitance * TWO_PI * 20e6)
-    assert loss == pytest.approx(expected, rel=0.25)
+    assert loss == pytest.approx(expected, rel=0.1)
 
-
-def test_conductance_follows_width_and_tap():
-    p = ideal()
-    assert model.conductance(p, 10, model.WIDTH_Q) / model.conductance(p, 10) == pytest.approx(28.7 / 20.3)
-    assert model.conductance(p, 10) == pytest.approx(20.3 / 29.4 * 270e-6 * p.taps[10])
-
-
-# search
 
 @pytest.mark.parametrize("threshold", range(64))
 def test_search_finds_every_threshold(threshold):
@@ -107,6 +159,55 @@ def test_trim_of_ideal_master_lands_on_half_step_threshold():
     # the code kept is the last whose ramp stays below Vb
     code = model.trim(p)
     assert model.master_output(p, code) < p.vb < model.master_output(p, code + 1)
+
+
+# distortion
+
+def third_harmonic_db(p, code, output_vpp, tone=20e3):
+    """HD3 by first-order perturbation: each quad's third-harmonic current, from the linear
+    solution at the tone, driven through the ideal biquad at three times the tone."""
+    f = model.filter_at(p, code)
+
+    def nodes(s, current1, current2):
+        # o1, o2 of the ideal biquad for currents into X1 and X2 (integrators vO = i / (s C))
+        m = np.array([[s * f.c1 + f.g_q, f.g_fb], [-f.g_2, s * f.c2]], dtype=complex)
+        return np.linalg.solve(m, np.array([current1, current2], dtype=complex))
+
+    s = 2j * math.pi * tone
+    o1, o2 = nodes(s, f.g_in, 0)
+    vin = output_vpp / 2 / abs(o2)
+
+    def third(g, phasor):
+        # v = |V| sin(wt + phi): v^3 gives -|V|^3 / 4 and v |v| gives -8 |V|^2 / (15 pi) at 3 w
+        size, phase = abs(phasor), np.angle(phasor)
+        return -g * (p.cubic * size ** 3 / 4 + p.square * 8 * size ** 2 / (15 * math.pi)) * np.exp(3j * phase)
+
+    current1 = third(f.g_in, vin) - third(f.g_q, vin * o1) - third(f.g_fb, vin * o2)
+    current2 = third(f.g_2, vin * o1)
+    harmonic = nodes(3 * s, current1, current2)[1]
+    return 20 * math.log10(abs(harmonic) / (output_vpp / 2))
+
+
+def test_thd_of_linear_quads_is_nil_at_the_asked_amplitude():
+    thd, vpp = model.thd_db(ideal(), 37, 0.4)
+    assert vpp == pytest.approx(0.4, rel=2e-3)
+    assert thd < -110
+
+
+@pytest.mark.parametrize("square, cubic", [(0.0, -0.2), (-0.05, 0.0), (-0.05, -0.08)])
+@pytest.mark.parametrize("vpp, tolerance_db", [(0.1, 0.5), (0.4, 0.5), (1.0, 1.5)])
+def test_thd_follows_the_quad_law(square, cubic, vpp, tolerance_db):
+    # the perturbation leaves out the fifth harmonic and the distortion of the distortion
+    p = ideal(square=square, cubic=cubic)
+    thd, _ = model.thd_db(p, 37, vpp)
+    assert thd == pytest.approx(third_harmonic_db(p, 37, vpp), abs=tolerance_db)
+
+
+def test_square_term_grows_six_db_and_cubic_twelve_per_doubling():
+    square = [model.thd_db(ideal(square=-0.05), 37, vpp)[0] for vpp in (0.2, 0.4)]
+    cubic = [model.thd_db(ideal(cubic=-0.2), 37, vpp)[0] for vpp in (0.2, 0.4)]
+    assert square[1] - square[0] == pytest.approx(6.02, abs=0.3)
+    assert cubic[1] - cubic[0] == pytest.approx(12.04, abs=0.3)
 
 
 # parameter files
@@ -141,55 +242,207 @@ def test_good_case_loads():
     assert Parameters.load(CASES / "good.json").corner == "tt"
 
 
-# fits
+# fits on synthetic block runs
 
-def write_sweeps(folder, g, cubic, r):
+VB = 1.08
+DV = np.array([0.06 * 1.02 ** code for code in range(64)])
+
+
+def write_taps(path, vb=VB, dv=DV):
+    values = np.concatenate([[vb], vb + dv])
+    np.savetxt(path, np.array([[x for value in values for x in (0.0, value)]]))
+
+
+def write_sweeps(folder, g, square, cubic, r):
     v = np.round(np.arange(-0.4, 0.4001, 0.02), 6)
     columns = []
     for code in fit.QUAD_CODES:
-        columns += [v, g[code] * v * (1 + cubic * v * v)]
-    np.savetxt(folder / "in.txt", np.column_stack(columns))
+        columns += [v, g[code] * v * (1 + square * np.abs(v) + cubic * v * v)]
+    np.savetxt(folder / "model_quad_in.txt", np.column_stack(columns))
     vx = np.round(np.arange(-0.1, 0.1001, 0.01), 6)
     columns = []
     for code in fit.QUAD_CODES:
-        columns += [vx, -r * g[code] * vx]
-    np.savetxt(folder / "out.txt", np.column_stack(columns))
+        columns += [vx, -r[code] * g[code] * vx]
+    np.savetxt(folder / "model_quad_out.txt", np.column_stack(columns))
 
 
-def test_quad_fit_recovers_conductance_cubic_and_ratio(tmp_path):
+def write_opamp(path, amp):
+    frequency = np.logspace(1, 9, 161)
+    gain = opamp_equation(amp, frequency)
+    np.savetxt(path, np.column_stack([frequency, gain.real, gain.imag]))
+
+
+UNIT, TERMINAL, OPAMP_INPUT = 5.1e-12, 0.21e-12, 0.33e-12
+
+
+def write_admittances(path):
+    # The block deck drives the capacitor with 1 V and each side of the quads' inputs and of the
+    # op-amp's input with 0.5 V. Currents leave each source's positive terminal, so ngspice gives
+    # negative imaginary parts.
+    frequency = np.logspace(4, 6, 41)
+    omega = TWO_PI * frequency
+    drives = [(UNIT, 1.0), (len(fit.QUAD_CODES) * TERMINAL, 0.5), (OPAMP_INPUT, 0.5)]
+    columns = [frequency]
+    for n, (capacitance, volts) in enumerate(drives):
+        if n:
+            columns.append(frequency)
+        columns += [np.full_like(omega, 1e-12), -omega * capacitance * volts]
+    np.savetxt(path, np.column_stack(columns))
+
+
+U0, MOBILITY_SLOPE, R_OFFSET, R_SLOPE = 280e-6, -0.3, 1.2, 0.25
+
+
+def block_runs(folder):
+    """A complete folder of block runs with known parameters, and what the deck printed."""
+    write_taps(folder / "model_taps.txt")
+    g = {code: model.WIDTH_G / model.QUAD_LENGTH * U0 * (1 + MOBILITY_SLOPE * DV[code]) * DV[code]
+         for code in fit.QUAD_CODES}
+    r = {code: R_OFFSET + R_SLOPE / DV[code] for code in fit.QUAD_CODES}
+    write_sweeps(folder, g, -0.05, -0.08, r)
+    write_opamp(folder / "model_opamp.txt", AMP)
+    write_opamp(folder / "model_opamp_master.txt", replace(AMP, gain=9000.0))
+    write_admittances(folder / "model_admittance.txt")
+    return {"va_v": 0.108, "vb_tap_v": 0.138, "rz1_ohm": 637.0, "rz2_ohm": 450.0,
+            "nmos_mirror_gm_per_id": 4.8, "pmos_mirror_gm_per_id": 14.0}
+
+
+def test_taps_are_measured_from_vb(tmp_path):
+    write_taps(tmp_path / "taps.txt")
+    assert fit.taps(tmp_path / "taps.txt") == pytest.approx(list(DV), abs=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n", "0 1.08 0 abc" + " 0 1" * 63 + "\n"])
+def test_garbled_taps_fail(tmp_path, text):
+    (tmp_path / "taps.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        fit.taps(tmp_path / "taps.txt")
+
+
+def test_quad_fit_recovers_conductance_law_and_ratio(tmp_path):
     g = {code: 10e-6 + code * 0.5e-6 for code in fit.QUAD_CODES}
-    write_sweeps(tmp_path, g, -0.2, 5.0)
-    quads = fit.quad_sweeps(tmp_path / "in.txt", tmp_path / "out.txt")
+    write_sweeps(tmp_path, g, -0.05, -0.2, {code: 5.0 for code in fit.QUAD_CODES})
+    quads = fit.quad_sweeps(tmp_path / "model_quad_in.txt", tmp_path / "model_quad_out.txt")
     for code in fit.QUAD_CODES:
         assert quads[code]["g"] == pytest.approx(g[code], rel=1e-6)
+        assert quads[code]["square"] == pytest.approx(-0.05, rel=1e-4)
         assert quads[code]["cubic"] == pytest.approx(-0.2, rel=1e-4)
         assert quads[code]["r"] == pytest.approx(5.0, rel=1e-6)
 
 
 def test_quad_fit_refuses_a_reversed_quad(tmp_path):
     g = {code: -20e-6 for code in fit.QUAD_CODES}
-    write_sweeps(tmp_path, g, 0.0, 5.0)
+    write_sweeps(tmp_path, g, 0.0, 0.0, {code: 5.0 for code in fit.QUAD_CODES})
     with pytest.raises(ModelError, match="not a positive conductance"):
-        fit.quad_sweeps(tmp_path / "in.txt", tmp_path / "out.txt")
+        fit.quad_sweeps(tmp_path / "model_quad_in.txt", tmp_path / "model_quad_out.txt")
 
 
-def test_opamp_fit_of_a_single_pole(tmp_path):
-    frequency = np.logspace(1, 9, 161)
-    a0, unity = 3000.0, 20e6
-    s = 2j * math.pi * frequency
-    gain = a0 / (1 + s * a0 / (TWO_PI * unity)) / (1 + s / (TWO_PI * 80e6))
-    np.savetxt(tmp_path / "a.txt", np.column_stack([frequency, gain.real, gain.imag]))
-    found = fit.opamp(tmp_path / "a.txt")
-    assert found[0] == pytest.approx(a0, rel=1e-3)
-    assert found[1] == pytest.approx(unity, rel=0.02)
+def test_opamp_fit_recovers_gain_zero_and_poles(tmp_path):
+    write_opamp(tmp_path / "a.txt", AMP)
+    a0, unity, zero, pole2, pole3 = fit.opamp(tmp_path / "a.txt")
+    assert a0 == pytest.approx(AMP.gain, rel=1e-3)
+    # gain times frequency at 1 MHz, a little under wt from the poles above
+    assert unity == pytest.approx(abs(opamp_equation(AMP, 1e6)) * 1e6, rel=1e-6)
+    # the grid steps by 12.5%
+    assert zero == pytest.approx(AMP.zero_hz, rel=0.13)
+    assert pole2 == pytest.approx(AMP.pole2_hz, rel=0.13)
+    assert pole3 == pytest.approx(AMP.pole3_hz, rel=0.13)
 
 
 def test_opamp_fit_refuses_a_garbled_file():
-    with pytest.raises(Exception):
+    with pytest.raises(measure.MeasureError, match="expected 3"):
         fit.opamp(CASES / "garbled_opamp.txt")
 
 
+def test_opamp_fit_refuses_an_op_amp_without_gain(tmp_path):
+    write_opamp(tmp_path / "a.txt", replace(AMP, gain=5.0))
+    with pytest.raises(ModelError, match="no gain"):
+        fit.opamp(tmp_path / "a.txt")
+
+
+def test_admittances_give_the_capacitances(tmp_path):
+    write_admittances(tmp_path / "y.txt")
+    assert fit.admittances(tmp_path / "y.txt") == pytest.approx((UNIT, TERMINAL, OPAMP_INPUT), rel=1e-6, abs=0)
+
+
+def test_admittances_with_a_vector_missing_fail(tmp_path):
+    write_admittances(tmp_path / "y.txt")
+    rows = [" ".join(line.split()[:6]) for line in (tmp_path / "y.txt").read_text().splitlines()]
+    (tmp_path / "y.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(measure.MeasureError, match="expected 9"):
+        fit.admittances(tmp_path / "y.txt")
+
+
+def test_parameters_of_a_whole_block_run(tmp_path):
+    printed = block_runs(tmp_path)
+    p = fit.parameters(tmp_path, printed, "tt")
+    assert p.taps == pytest.approx(list(DV), abs=1e-12)
+    assert p.ucox == pytest.approx(U0, rel=1e-6)
+    assert p.ucox_slope == pytest.approx(MOBILITY_SLOPE, rel=1e-5)
+    assert p.square == pytest.approx(-0.05, rel=1e-4)
+    assert p.cubic == pytest.approx(-0.08, rel=1e-4)
+    assert p.load_ratio == pytest.approx(R_OFFSET + R_SLOPE / DV[fit.LOAD_CODE], rel=1e-6)
+    assert p.load_ratio_slope == pytest.approx(R_SLOPE, rel=1e-6)
+    assert model.load_ratio(p, 10) == pytest.approx(R_OFFSET + R_SLOPE / DV[10], rel=1e-6)
+    assert p.capacitance == pytest.approx(4 * UNIT, rel=1e-6, abs=0)
+    assert p.terminal_cap == pytest.approx(TERMINAL, rel=1e-6, abs=0)
+    assert p.opamp_input_cap == pytest.approx(OPAMP_INPUT, rel=1e-6, abs=0)
+    assert p.opamp_gain == pytest.approx(5000, rel=1e-3)
+    assert p.master_opamp_gain == pytest.approx(9000, rel=1e-3)
+    assert (p.lead1, p.lead2, p.va, p.vb) == (637.0, 450.0, 0.108, 0.138)
+    assert (p.nmos_mirror_gm_per_id, p.pmos_mirror_gm_per_id) == (4.8, 14.0)
+
+
+@pytest.mark.parametrize("name", ["va_v", "vb_tap_v", "rz1_ohm", "rz2_ohm", "nmos_mirror_gm_per_id",
+                                  "pmos_mirror_gm_per_id"])
+def test_parameters_without_a_printed_figure_fail(tmp_path, name):
+    printed = block_runs(tmp_path)
+    del printed[name]
+    with pytest.raises(ModelError, match=name):
+        fit.parameters(tmp_path, printed, "tt")
+
+
+@pytest.mark.parametrize("name", ["model_taps.txt", "model_quad_in.txt", "model_quad_out.txt", "model_opamp.txt",
+                                  "model_opamp_master.txt", "model_admittance.txt"])
+def test_parameters_without_a_block_run_fail(tmp_path, name):
+    printed = block_runs(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(ModelError, match=name):
+        fit.parameters(tmp_path, printed, "tt")
+
+
 # mismatch
+
+def test_quad_sigma_follows_area_and_control_voltage():
+    p = ideal()
+    assert model.quad_sigma(p, 10, model.WIDTH_G) == pytest.approx(
+        5.456e-3 / math.sqrt(20.3 * 14.7) / math.sqrt(2) / p.taps[10])
+    assert model.quad_sigma(p, 10, 4 * model.WIDTH_G) == pytest.approx(model.quad_sigma(p, 10, model.WIDTH_G) / 2)
+
+
+def test_capacitor_sigma_of_four_units():
+    assert model.capacitor_sigma() == pytest.approx(4.7e-3 / 50 / 2, rel=1e-12)
+
+
+def test_mirror_sigma_from_sizes_and_gm_per_id():
+    p = ideal(nmos_mirror_gm_per_id=5.0, pmos_mirror_gm_per_id=15.0)
+    nmos = 5.0 * 5.456e-3 / math.sqrt(4 * 8)
+    pmos = 15.0 * 1.089e-2 / math.sqrt(100 * 2)
+    expected = math.sqrt(2 * nmos ** 2 + 2 * pmos ** 2)
+    assert model.mirror_sigma(p, CASES / "mirrors.spice") == pytest.approx(expected, rel=1e-12)
+
+
+def test_mirror_devices_missing_fail(tmp_path):
+    (tmp_path / "bias.spice").write_text("xmn0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8\n")
+    with pytest.raises(ModelError, match="xmn1"):
+        model.mirror_sigma(ideal(), tmp_path / "bias.spice")
+    with pytest.raises(ModelError, match="does not exist"):
+        model.mirror_sigma(ideal(), tmp_path / "none.spice")
+
+
+def test_bias_cell_holds_the_mirrors():
+    assert 0.003 < model.mirror_sigma(ideal()) < 0.03
+
 
 def test_string_taps_step_by_two_percent():
     resistors = model.string_resistors()
@@ -210,26 +463,64 @@ def test_string_errors_scale_the_taps():
     assert moved[0] > moved[63] > 0
 
 
+def test_string_resistor_sigma_is_body_and_head():
+    (a, b, r, sigma), = model.string_resistors(CASES / "one_resistor.spice")
+    body, head = 325.0 * 20 / 2, 345.8 / 2
+    assert r == pytest.approx(body + head)
+    assert sigma == pytest.approx(math.hypot(body * 2.06e-2 / math.sqrt(40), head * 6.3e-2 / math.sqrt(2)))
+
+
 def test_string_netlist_missing_or_empty_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ModelError, match="does not exist"):
         model.string_resistors(tmp_path / "none.spice")
     (tmp_path / "empty.spice").write_text("* nothing\n")
-    with pytest.raises(ModelError):
+    with pytest.raises(ModelError, match="no res_high_po"):
         model.string_resistors(tmp_path / "empty.spice")
 
 
-def test_quad_sigma_follows_area_and_control_voltage():
-    p = ideal()
-    assert model.quad_sigma(p, 10, model.WIDTH_G) == pytest.approx(
-        5.46e-3 / math.sqrt(20.3 * 14.7) / math.sqrt(2) / p.taps[10])
-    assert model.quad_sigma(p, 10, 4 * model.WIDTH_G) == pytest.approx(model.quad_sigma(p, 10, model.WIDTH_G) / 2)
+def draws(resistors, **values):
+    draw = {name: 0.0 for name in model.DRAWS} | values
+    draw["string"] = np.zeros(len(resistors))
+    return draw
 
 
-def test_yield_instance_without_mismatch_is_the_nominal_trim():
+def test_mirror_draw_scales_every_tap():
     p = ideal()
     resistors = model.string_resistors()
-    draw = {name: 0.0 for name in ("g_in", "g_q", "g_fb", "g_2", "master", "c1", "c2", "cm", "comparator", "mirror")}
-    draw["string"] = np.zeros(len(resistors))
+    q = model.instance_taps(p, draws(resistors, mirror=2.0), resistors)
+    assert np.array(q.taps) / np.array(p.taps) == pytest.approx(1 + 2 * model.mirror_sigma(p), rel=1e-12)
+
+
+def test_filter_and_master_errors_follow_their_draws():
+    p = ideal()
+    resistors = model.string_resistors()
+    draw = draws(resistors, g_in=1.0, g_q=-2.0, g_fb=0.5, g_2=3.0, c1=-1.0, c2=2.0, master=1.5, cm=1.0)
+    errors = model.filter_errors(p, draw, 20)
+    assert errors == pytest.approx({
+        "g_in": model.quad_sigma(p, 20, model.WIDTH_G), "g_q": -2 * model.quad_sigma(p, 20, model.WIDTH_Q),
+        "g_fb": 0.5 * model.quad_sigma(p, 20, model.WIDTH_G), "g_2": 3 * model.quad_sigma(p, 20, model.WIDTH_G),
+        "c1": -model.capacitor_sigma(), "c2": 2 * model.capacitor_sigma()})
+    # a larger master capacitor slows the ramp as a smaller quad does
+    assert model.master_error(p, draw, 20) == pytest.approx(
+        1.5 * model.quad_sigma(p, 20, model.WIDTH_G) - model.capacitor_sigma())
+
+
+def test_instance_with_taps_two_codes_high_trims_two_codes_lower_to_the_same_corner():
+    p = ideal()
+    resistors = model.string_resistors()
+    nominal = model.trim(p)
+    draw = draws(resistors, mirror=(1.02 ** 2 - 1) / model.mirror_sigma(p))
     code, corner = model.instance_corner(p, draw, resistors)
-    assert code == model.trim(p)
-    assert corner == pytest.approx(model.corner_hz(p, code))
+    assert code == nominal - 2
+    assert corner == pytest.approx(model.corner_hz(p, nominal), rel=1e-6)
+
+
+def test_instance_comparator_offset_moves_the_threshold():
+    p = ideal()
+    resistors = model.string_resistors()
+    nominal = model.trim(p)
+    # an offset of one step of Vo moves the threshold by one code
+    step = model.master_output(p, nominal + 1) - model.master_output(p, nominal)
+    offset = 1.2 * step / model.COMPARATOR_OFFSET_SIGMA
+    assert model.instance_corner(p, draws(resistors, comparator=offset), resistors)[0] == nominal + 1
+    assert model.instance_corner(p, draws(resistors, comparator=-offset), resistors)[0] == nominal - 1

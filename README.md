@@ -113,8 +113,8 @@ corner at a corner from short block runs at that corner: the quads' conductance 
 third-order term, the op-amp's gain under the filter's and under the master's load, the string's
 taps, the ladder's taps, the capacitors and the lead resistors. The model bench runs it in CI
 beside a trim search on the transistors (the calibration side of the core with the logic, then
-the filter's ac at the code found) and prints model.trim_error_pct, which model_agreement holds
-to 2%. `make model` records what is too long for CI in doc/model/records.rst: THD against output
+the filter's ac at the code found) and prints model.code_difference, which model_code holds to
+0, and model.trim_error_pct, which model_agreement holds to 2%. `make model` records what is too long for CI in doc/model/records.rst: THD against output
 amplitude and a 200-instance trim yield at each corner. The logic bench's comparator answers come
 from the model's decision table at each corner (benches/logic_tables/, written by
 tools/decision_tables.py).
