@@ -255,7 +255,7 @@ def test_fill_needs_its_markers():
 
 def test_the_datasheet_has_every_block():
     text = (Path(datasheet.ROOT) / "doc" / "datasheet.rst").read_text()
-    for name in ("characteristics", "response", "thd", "trim yield", "noise", "layout", "recalibration", "code steps"):
+    for name in ("characteristics", "response", "thd", "trim yield", "noise", "layout", "recalibration", "code steps", "area"):
         datasheet.fill(text, name, "body")
 
 
@@ -291,3 +291,31 @@ def test_source_db_refuses_bad_resistances():
         datasheet.source_db(0.0, 1.0)
     with pytest.raises(DatasheetError):
         datasheet.source_db(7.0, -1.0)
+
+
+def test_recalibration_kelvin_takes_the_supply_shift(specs, values):
+    corners = datasheet.spec_rows()[1]
+    kelvin, shift = datasheet.recalibration_kelvin(values, specs, corners)
+    assert shift == pytest.approx(0.002)
+    # the top of the spread, 205.5 kHz, moved up by 0.2%, cools out of 206 kHz at 25/165 % per kelvin
+    assert kelvin == math.floor((206 / (205.5 * 1.002) - 1) / (25 / 16500))
+    assert kelvin == 0
+
+
+def test_recalibration_kelvin_of_a_narrow_spread(specs, values):
+    corners = datasheet.spec_rows()[1]
+    for name in ("trim", "trim_mismatch"):
+        for entry in values[name]:
+            entry.value = 200.0 + (entry.value - 200.0) / 5
+    kelvin, _ = datasheet.recalibration_kelvin(values, specs, corners)
+    top = max(200.0 + (value - 200.0) / 5 for value in (201.5, 196.25, 204.75, 202.0, 199.0, 195.5, 198.0, 205.5, 203.0))
+    bottom = min(200.0 + (value - 200.0) / 5 for value in (201.5, 196.25, 204.75, 202.0, 199.0, 195.5, 198.0, 205.5, 203.0))
+    margin = min(206 / (top * 1.002) - 1, 1 - 194 / (bottom * 0.998))
+    assert kelvin == math.floor(margin / (25 / 16500))
+
+
+def test_recalibration_kelvin_needs_the_supply_row(specs, values):
+    corners = datasheet.spec_rows()[1]
+    del values["supply_shift"]
+    with pytest.raises(DatasheetError, match="supply_shift"):
+        datasheet.recalibration_kelvin(values, specs, corners)

@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
+import area  # noqa: E402
 import tables  # noqa: E402
 from model import measure  # noqa: E402
 
@@ -358,6 +359,15 @@ def source_db(input_kohm, source_kohm):
     return 20 * math.log10((input_kohm + source_kohm) / input_kohm)
 
 
+def area_block(gds):
+    cells = area.read_cells()
+    drawn, rest, ratio = area.estimate(cells, area.drawn_area(gds))
+    return (f"Integrator 1 is drawn and covers {drawn:,.0f} µm² ({gds.relative_to(ROOT)}, make layout), "
+            f"{ratio:.2f} times the sum of its devices' own areas. The other blocks are not drawn yet. "
+            f"Their devices scaled by the same factor come to about {rest:,.0f} µm², so the whole circuit is "
+            f"estimated at {(drawn + rest) / 1e6:.2f} mm² (tools/area.py, from the netlists of this commit).")
+
+
 def figure_text(value):
     return f"{value:.5g}"
 
@@ -440,8 +450,26 @@ def drift_margins(values, specs, corners):
     return slopes, drifts, (low, high), cooling, warming
 
 
+def recalibration_kelvin(values, specs, corners):
+    """The largest whole number of kelvins of temperature change, after any change of supply within its
+    range, that keeps every calibrated corner of the run within the trim row's limits, and the worst
+    supply shift."""
+    shifts = [abs(entry.value) for entry in values.get("supply_shift", [])]
+    if not shifts:
+        raise DatasheetError("values.csv has no row supply_shift")
+    shift = max(shifts) / 100
+    slopes, _, (low, high), _, _ = drift_margins(values, specs, corners)
+    spec = specs["trim"]
+    up, down = spec["max"] / (high * (1 + shift)) - 1, 1 - spec["min"] / (low * (1 - shift))
+    if up <= 0 or down <= 0:
+        return 0, shift
+    slope = abs(max(slopes.values(), key=abs)) / 100
+    return math.floor(min(up, down) / slope), shift
+
+
 def drift_block(run, values, specs, corners, netlist):
     slopes, drifts, (low, high), cooling, warming = drift_margins(values, specs, corners)
+    kelvin, shift = recalibration_kelvin(values, specs, corners)
     temperature = {corner["name"]: corner["temp"] for corner in corners}
     spec = specs["trim"]
     measured = " and ".join(f"{drifts[name]:+.1f}% from {temperature[name]:g} °C ({name})" for name in slopes)
@@ -453,7 +481,10 @@ def drift_block(run, values, specs, corners, netlist):
             f"After calibration the corners of that run lay from {figure_text(low)} to {figure_text(high)} kHz, "
             f"mismatch samples included. On {steepest}, a part calibrated at the {ends[0]} of that "
             f"spread leaves the specification's {spec['min']:g} to {spec['max']:g} kHz after cooling by about "
-            f"{cooling:.0f} K, and one at the {ends[1]} after warming by about {warming:.0f} K.")
+            f"{cooling:.0f} K, and one at the {ends[1]} after warming by about {warming:.0f} K. "
+            f"A change of supply anywhere from 1.62 to 1.98 V moved the corner by {100 * shift:.2f}% at most "
+            f"(supply bench). Taking that shift as well, every calibrated part of the run stays within the limits "
+            f"for a temperature change of {kelvin} K.")
 
 
 def code_steps(run, corners):
@@ -749,6 +780,7 @@ def main(argv):
     for cell in drawn:
         if cell["layout"] not in run.report["inputs"]:
             raise DatasheetError(f"{cell['layout']} is no input of the run, so its picture cannot be named by it")
+    blocks["area"] = area_block(ROOT / "build" / "gds" / "integrator1.gds")
     picture = datasheet.parent / "integrator1_layout.png"
     if not picture.is_file():
         raise DatasheetError(f"{picture} does not exist: run make layout first")
@@ -810,6 +842,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (DatasheetError, measure.MeasureError) as error:
+    except (DatasheetError, measure.MeasureError, area.AreaError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         sys.exit(1)
