@@ -5,10 +5,25 @@
 xmn0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ strong inversion for matching
 xmn1 PB IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA into the PMOS diode
 xmn2 VG IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 5 uA through the level-shift diode
+xmn3 RD IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA out of the replica xmpr, a copy of xmn1
+xmat AT IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 5 uA tail, the most the trim may move the diode current
+
+* PMOS diode and its Vsd trim
+* A mirror output follows VDD through its Vsd, which the diode does not share. The replica
+* xmpr works with its drain RD held at the string top, as xmps does, and the amplifier trims
+* the diode current until xmpr carries exactly its 10 uA. I_S then ignores VDD without a cascode,
+* which the string top leaves no room for. The amplifier moves at most 5 uA of the diode's
+* 10 uA, so PB stays near the plain diode voltage and the bias keeps one operating point.
+xmp0 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
+xmpr RD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ a copy of xmps
+xma1 AD RD AT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, inputs near 1.3 V
+xma2 PB STOP AT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xml1 AD AD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xml2 PB AD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcr RD VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, RD is the trim loop's dominant pole
 
 * PMOS mirror, 10 uA a unit
-* L = 4 um holds I_S within about 3 % from 1.62 to 1.98 V, W/L = 50 keeps Vdsat near 0.1 V.
-xmp0 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
+* W/L = 50 keeps Vdsat near 0.1 V.
 xmps STOP PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ I_S
 xmpf1 IBF1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
 xmpf2 IBF2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
@@ -73,6 +88,7 @@ xmpb2 VB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 
 * wire loads
 cw1 IREF VSS 20f
 cw2 PB VSS 50f
+cw8 RD VSS 10f
 cw3 X VSS 20f
 cw4 VG VSS 20f
 cw5 T VSS 20f
