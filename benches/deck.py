@@ -101,11 +101,18 @@ def bits(code, prefix="fc"):
     return {f"{prefix}{k}": code >> k & 1 for k in range(6)}
 
 
-def corner_khz(code, name, temperature=None):
-    """-3 dB corner of the filter with the code put on the core's code lines, from an ac sweep."""
+def corner_khz(code, name, temperature=None, vdd=None):
+    """-3 dB corner of the filter with the code put on the core's code lines, from an ac sweep.
+
+    A vdd other than the corner's moves every source of the bench that follows the supply."""
     from model import measure
 
-    text = compose("corner_ac.cir", levels=LEVELS[:-1], params=bits(code))
+    params = bits(code)
+    if vdd is not None:
+        params["supply"] = vdd
+    text = compose("corner_ac.cir", levels=LEVELS[:-1], params=params)
+    if vdd is not None:
+        text = text.replace("{vdd", "{supply")
     text = text.replace("wrdata corner_ac.txt", f"wrdata {name}.txt")
     if temperature is not None:
         text = text.replace("set num_threads=1\n", f"set num_threads=1\noption temp={temperature:g}\n", 1)
