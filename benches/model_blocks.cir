@@ -117,8 +117,8 @@ let rz1_ohm = 0.1/(-i(vrz1))
 let rz2_ohm = 0.1/(-i(vrz2))
 print rz1_ohm rz2_ohm
 * gm/ID of the I_S mirrors' outputs, which set how far their VT mismatch moves I_S
-let nmos_mirror_gm_per_id = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]/abs(@m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id])
-let pmos_mirror_gm_per_id = @m.xbias.xmps.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.xbias.xmps.msky130_fd_pr__pfet_01v8_lvt[id])
+let nmos_mirror_gm_per_id = @m.xbias.xmn3.msky130_fd_pr__nfet_01v8_lvt[gm]/abs(@m.xbias.xmn3.msky130_fd_pr__nfet_01v8_lvt[id])
+let pmos_mirror_gm_per_id = @m.xbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.xbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[id])
 print nmos_mirror_gm_per_id
 print pmos_mirror_gm_per_id
 wrdata model_taps.txt v(VB) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7) v(T8) v(T9) v(T10) v(T11) v(T12) v(T13) v(T14) v(T15) v(T16) v(T17) v(T18) v(T19) v(T20) v(T21) v(T22) v(T23) v(T24) v(T25) v(T26) v(T27) v(T28) v(T29) v(T30) v(T31) v(T32) v(T33) v(T34) v(T35) v(T36) v(T37) v(T38) v(T39) v(T40) v(T41) v(T42) v(T43) v(T44) v(T45) v(T46) v(T47) v(T48) v(T49) v(T50) v(T51) v(T52) v(T53) v(T54) v(T55) v(T56) v(T57) v(T58) v(T59) v(T60) v(T61) v(T62) v(T63)

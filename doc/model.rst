@@ -86,8 +86,10 @@ quads and the master's quad draw independently. Each integrating capacitor is fo
 units that draw apart. Every res_high_po of the tap string draws its body and head, with the
 sizes read from cells/string.spice. I_S draws from its two mirrors,
 sigma(I)/I = sqrt(sum of (gm/ID sigma(VT))^2) over the four devices, with the sizes read from
-cells/bias.spice (xmn0, xmn1, xmp0, xmps) and gm/ID of each mirror from the block run's operating
-point (4.8/V for the NMOS and 14.0/V for the PMOS at tt, 0.92% in all). The string and I_S move
+cells/bias.spice and gm/ID of each mirror from the block run's operating point (4.8/V for the NMOS
+and 14.0/V for the PMOS at tt, 0.92% in all, before the bias's trim loop). With the trim loop the
+pairs that set I_S are xmn0 to xmn3 (the replica's sink) and xmpr to xmps (the replica to the
+string's source). The string and I_S move
 every tap for the master and the filter alike, so they decide which code an instance lands on
 but not the error between the two. The comparator's offset is the 0.18 mV sigma measured on its
 transistors (benches/blocks/strongarm_offset.sp, 30 samples at tt), since its auto-zero leaves no

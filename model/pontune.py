@@ -42,12 +42,13 @@ POLY_SHEET = 325.0          # ohm/sq
 POLY_HEAD = 345.8           # ohm um, one head a resistor as the kit models it
 COMPARATOR_OFFSET_SIGMA = 0.18e-3
 
-# I_S comes through two mirrors of the bias cell: the NMOS pair from IREF and the PMOS pair
-# into the string's top, STOP
+# I_S comes through two mirrors of the bias cell. The trim loop holds the PMOS replica xmpr at
+# the current that xmn3 copies from IREF, and xmps copies xmpr into the string's top, STOP, at
+# the same drain voltage, so the pairs that set I_S are xmn0 to xmn3 and xmpr to xmps.
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 STRING = CELLS / "string.spice"
 BIAS = CELLS / "bias.spice"
-MIRRORS = [("nmos", ("xmn0", "xmn1"), AVT_NFET_LVT), ("pmos", ("xmp0", "xmps"), AVT_PFET_LVT)]
+MIRRORS = [("nmos", ("xmn0", "xmn3"), AVT_NFET_LVT), ("pmos", ("xmpr", "xmps"), AVT_PFET_LVT)]
 
 
 class ModelError(ValueError):

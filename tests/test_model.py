@@ -434,7 +434,7 @@ def test_mirror_sigma_from_sizes_and_gm_per_id():
 
 def test_mirror_devices_missing_fail(tmp_path):
     (tmp_path / "bias.spice").write_text("xmn0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8\n")
-    with pytest.raises(ModelError, match="xmn1"):
+    with pytest.raises(ModelError, match="xmn3"):
         model.mirror_sigma(ideal(), tmp_path / "bias.spice")
     with pytest.raises(ModelError, match="does not exist"):
         model.mirror_sigma(ideal(), tmp_path / "none.spice")

@@ -10,3 +10,7 @@ Fix: the block deck prints gm/ID of xmn1 and xmps, the fit keeps them, and the m
 four devices' sizes from cells/bias.spice. The mismatch constants are the continuous models'
 matching constants, which the transistor samples draw (sw_mm_cmim is 4.7e-3, not the 0.028 of
 the kit's older per-device MIM model file, which ngspice does not load here).
+
+Later the bias got a trim loop that holds a replica, xmpr, at the current of xmn3, a copy of
+IREF (design note on the string current and the supply). The model's pairs are now xmn0 to xmn3
+and xmpr to xmps, and the block deck prints gm/ID of xmn3 and xmpr.
