@@ -43,6 +43,21 @@ xsbn BN RST VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xsop BP RSTB OUTP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 um: 0.3 kOhm in the integrating loop, far below the quad
 xson BN RSTB OUTN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xsop
 
+* Dead-state kick. In reset the op-amp's inputs follow its outputs, so its common-mode loop has
+* a second DC solution with both outputs at VDD, the input pair cut off and the CMFB out of range.
+* The nfet reset switches then let AP and AN follow only by subthreshold current, so the inputs
+* sit above anything a working master reaches (VCM, about 0.3 V). A NOR with a high threshold
+* sees either input above VDD - |Vtp| and pulls IBOP down, the op-amp's sleep clamps pull its
+* outputs and, through the reset switches, its inputs to VSS, and the NOR lets go as the inputs
+* fall. The op-amp then wakes as from sleep. Only gates sit on AP and AN.
+xdp1 dk1 AP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong against xdn1, so the NOR trips only with the pfet nearly off
+xdp2 DK AN dk1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xdp1
+xdn1 DK AP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak; 2 nA with its gate at VCM at ff 125 C
+xdn2 DK AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xdn1
+xdqp KILL DK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xdqn KILL DK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xdk IBOP KILL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes all 10 uA of IBOP with tens of mV; leaks 60 pA at ff 125 C
+
 * wire loads, the quad's, op-amp's and CMFB's pins included
 cw1 QP VSS 70f
 cw2 QN VSS 70f
