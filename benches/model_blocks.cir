@@ -70,7 +70,8 @@ clp OOP VSS 2p
 cln OON VSS 2p
 
 * the master's op-amp on the master's bias lines, loaded as in the master: its capacitors through
-* the reset switches into a held virtual ground, and the comparator's input wiring
+* the reset switches into a held virtual ground, its replica of integrator 2's quad load, and the
+* comparator's input wiring
 vmip MIP CMB dc 0 ac 0.5
 emin MIN CMB MIP CMB -1
 xopm MIP MIN MOP MON MCMC IBM1 VDD VSS opamp
@@ -87,6 +88,10 @@ xmcn3 MXN MBP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xmcn4 MXN MBP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 vmxp MXP CMB 0
 vmxn MXN CMB 0
+xmlp1 MOP T37 CMB VSS sky130_fd_pr__nfet_01v8_lvt w=4.06 l=5.88 ad=1.18 as=1.18 pd=8.7 ps=8.7
+xmlp2 MOP VB CMB VSS sky130_fd_pr__nfet_01v8_lvt w=4.06 l=5.88 ad=1.18 as=1.18 pd=8.7 ps=8.7
+xmln1 MON T37 CMB VSS sky130_fd_pr__nfet_01v8_lvt w=4.06 l=5.88 ad=1.18 as=1.18 pd=8.7 ps=8.7
+xmln2 MON VB CMB VSS sky130_fd_pr__nfet_01v8_lvt w=4.06 l=5.88 ad=1.18 as=1.18 pd=8.7 ps=8.7
 cmop MOP VSS 120f
 cmon MON VSS 120f
 

@@ -14,13 +14,37 @@ xszn VMID INTB QN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * replica quad of integrator 2
 xquad QP QN XP XN VC1 VC2 VSS quad w=20.3
 
-* offset storage, 10 pF a side in series with the op-amp inputs
-xazp XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Offset storage in series with the op-amp inputs. The op-amp's input gate Cg (about 1.8 pF with
+* wiring) divides the loop gain by 1 + Cg/Caz, which adds (Cg/Caz) r G/(C wt) to the master's
+* gain error and nothing to integrator 2's: 0.6 to 0.8% with 10 pF. At 40 pF a side it is a
+* quarter of that.
+xazp1 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xazp2 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazn XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazp3 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazp4 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazp5 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazp6 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazp7 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazp8 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazn1 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xazn2 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazn3 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazn4 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazn5 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazn6 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazn7 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazn8 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xop AP AN DRVP DRVN CMC IBOP VDD VSS opamp
 xcmfb OUTP OUTN VCM CMC IBCM VDD VSS cmfb
+
+* Replica of integrator 2's load. In the filter, integrator 1's feedback quad hangs on integrator
+* 2's outputs with r G to a virtual ground, and that load lowers the op-amp's second-stage gain
+* and with it the Miller multiplication that sets its mid-band wt. Same W/L as a quad device
+* (g = uCox W/L Vov), so the load tracks r G over corners, at 1/25 of the gate area on VC1 and VC2.
+xlp1 OUTP VC1 VMID VSS sky130_fd_pr__nfet_01v8_lvt w=4.06 l=5.88 ad=1.18 as=1.18 pd=8.7 ps=8.7 $ 20.3/29.4 over 5
+xlp2 OUTP VC2 VMID VSS sky130_fd_pr__nfet_01v8_lvt w=4.06 l=5.88 ad=1.18 as=1.18 pd=8.7 ps=8.7 $ as xlp1
+xln1 OUTN VC1 VMID VSS sky130_fd_pr__nfet_01v8_lvt w=4.06 l=5.88 ad=1.18 as=1.18 pd=8.7 ps=8.7 $ as xlp1
+xln2 OUTN VC2 VMID VSS sky130_fd_pr__nfet_01v8_lvt w=4.06 l=5.88 ad=1.18 as=1.18 pd=8.7 ps=8.7 $ as xlp1
 
 * integrating capacitors, 20 pF a side as in the filter
 xcp1 XP BN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -34,9 +58,9 @@ xcn4 XN BP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * Reset: the op-amp closes on itself and stores its offset, both plates of each integrating
 * capacitor sit at VCM, so the output starts from a true zero when the capacitors are put back.
-xsap AP RST OUTN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um: 0.15 kOhm, so its pole with the 10 pF offset capacitor sits near 100 MHz, well above the 28 MHz auto-zero crossover
-xsan AN RST OUTP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xsap
-xsxp XP RST VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets 30 pF within a few ns
+xsap AP RST OUTN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 80 um: 40 Ohm, so its pole with the 40 pF offset capacitor sits near 100 MHz, well above the auto-zero crossover
+xsan AN RST OUTP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xsap
+xsxp XP RST VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets 60 pF within about 0.1 us
 xsxn XN RST VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xsxp
 xsbp BP RST VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the bottom plate
 xsbn BN RST VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xsbp

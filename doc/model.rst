@@ -40,7 +40,7 @@ this reduces to the textbook Tow-Thomas, w0 = sqrt(Gfb G2)/C and Q = sqrt(Gfb G2
 tests check.
 
 Master and search. The master's quad integrates the ladder's Va (measured with the quad loading
-it) into C for one clock period, behind an auto-zero capacitor of 10 pF that shares the
+it) into C for one clock period, behind an auto-zero capacitor of 40 pF that shares the
 op-amp's input with its input capacitance. The states are the virtual ground and the op-amp's
 three, and the system is linear, so each phase is one matrix exponential. Vo is read when the
 comparator decides, 1.63 us after integration starts, and the bit is cleared when Vo > Vb. The

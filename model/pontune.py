@@ -64,7 +64,7 @@ class Parameters:
     opamp_zero_hz: float       # the Miller zero left by the zero resistor
     opamp_pole2_hz: float      # second pole
     opamp_pole3_hz: float      # third pole
-    master_opamp_gain: float       # the same, loaded as in the master: capacitors only, no quad
+    master_opamp_gain: float       # the same, loaded as in the master: capacitors and a replica quad load
     master_opamp_unity_hz: float
     master_opamp_zero_hz: float
     master_opamp_pole2_hz: float
@@ -289,7 +289,7 @@ def _step(m, b, x, u, t):
     return (_expm(augmented * t) @ np.append(x, 1.0))[:n]
 
 
-AUTO_ZERO_CAP = 10e-12
+AUTO_ZERO_CAP = 40e-12
 
 
 def master_output(p, code, error=0.0):

@@ -82,7 +82,15 @@ common mode is regulated onto VCM, so the master's quad sits where the filter's 
 master parks and resets on the ladder's midpoint, so its charge never reaches VCM. And the
 filter's integrating capacitors have lead resistors that cancel the op-amps' phase lag, which
 the master cannot see because it compares Vo after the integration has settled.
+Two more things keep the master's op-amp where integrator 2's is. It drives a scaled replica of
+integrator 2's load, the feedback quad of integrator 1, and its offset capacitors are 40 pF, so
+that its own input capacitance takes little of its loop gain.
 benches/blocks/master_error.py splits what is left into its causes at any corner.
+
+In reset the master's op-amp is closed on itself through its inputs, and that loop also holds
+with both outputs at VDD and the input pair cut off. A detector on the op-amp inputs then pulls
+its bias low for a moment, its sleep clamps take the outputs down, and it wakes as from sleep.
+The master_start bench starts the master from that state.
 
 The comparator draws current only while its strobe is high. For the first 130 ns it stores the
 offset of its preamplifier on 2 pF plates that sit on the Vb taps, then the plates move to the
