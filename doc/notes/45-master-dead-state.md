@@ -13,3 +13,5 @@ A clamp that pulls the inputs down while they sit above VMID + |Vtp| was tried f
 | fast_hot | > 10 us (never) | 1.12 us |
 
 Recovery is the time until both outputs stay within 5 mV of their settled reset values (master_start bench, schematic). Only transistor gates sit on AP and AN, so nothing leaks onto the offset or integrating capacitors. At ff, 1.98 V, 125 C the kick transistor leaks 58 pA from the 10 uA at IBOP and the NOR's pull-down draws 1.7 nA, and a code-34 trial of the whole core read Vo = 128.240 mV against 128.244 mV without the NOR (master_error.py's trial at fast_hot, schematic).
+
+Later, with 40 pF offset capacitors and the replica load (see "Master trimmed the filter high, most of all at fast_hot"), the master_start bench gives 1.50 us at tt, 1.45 us at slow_cold and 1.65 us at fast_hot (schematic, runs /tmp/runs/master/start_final_*).
