@@ -31,3 +31,5 @@ The spread of the tracked corner over the three corners fell from 2.7 kHz to 1.0
 One cal run at tt after the fix (schematic, /tmp/runs/master/cal_tt) found code 37 at 201.6 kHz. Its last two trials had Vo 1.11% under Vb at code 37 and 0.64% over at code 38, which puts the threshold at 203.9 kHz, against 204.0 kHz before. That is 0.3 kHz less of a move than tracked_khz gives. The cal bench was not run at slow_cold or fast_hot; from the tracked corner's moves they would sit near 203.3 and 204.4 kHz. The model bench at tt agrees with the transistors within 0.54% (model_agreement) after its master op-amp block took the replica load and its auto-zero capacitor became 40 pF.
 
 What is left is common to the corners: the master's quad reads G 0.5 to 0.8% low at Va. The drop grows about linearly with the input (tt: -0.12, -0.27, -0.59 and -0.94% at 25, 50, 100 and 150 mV differential), so it scales with Va and cannot be taken out inside the master, which must keep integrator 2's quad. A smaller Va from the ladder, with Vb scaled with it, would shrink it in proportion.
+
+Most of the drop belongs to each device instance rather than to the channel. Splitting each quad device into n series pieces of the same total length gives -0.59%, -0.36% and -0.23% at 100 mV for n = 2, 4 and 8 (master_error.py's conductance at tt, schematic), close to -0.11% - 1.0%/n. A drop linear in |Va| cannot come from an odd-symmetric quad except through a kink at Vds = 0, which suggests the device model's exchange of source and drain. That was not pursued further, and the master keeps the quad cell.
