@@ -72,10 +72,15 @@ code from the MSB down. In each trial the master integrates Va through its quad 
 clock period, and the StrongARM compares the result with Vb on the falling edge of the hold
 cycle. The bit is cleared when Vo > Vb, since G/C is then too high.
 
-The ladder's ratio comes from the design equation alone: Vb/Va = 2 pi 200 kHz x 1 us x
-sqrt(1.02) = 1.2691, where the last factor is half a code step. The search keeps a code only
-while Vo stays below Vb, so it lands between one step under the threshold and the threshold
-itself; the half step centres that span on 200 kHz. The unit counts give 1.2697.
+The ladder's ratio comes from the design equation Vb/Va = 2 pi 200 kHz x 1 us x sqrt(1.02) x
+(1 - 0.0065) = 1.2609. The square root is half a code step: the search keeps a code only while
+Vo stays below Vb, so it lands between one step under the threshold and the threshold itself,
+and the half step centres that span on 200 kHz. The last factor is the master quad's chord
+conductance at Va against the small-signal conductance that sets the filter's corner, 0.52 to
+0.81% low over the corners, taken at the middle of that range. The unit counts give 1.2609. The
+cal bench prints the threshold that the search found, the filter corner at which its decision
+flips, from the trial margins and the corners of the trial codes (row trim_threshold, 201 to
+203 kHz, against 202.0 kHz by design).
 
 For the master to stand for the filter, three things are held equal between them. The ladder's
 common mode is regulated onto VCM, so the master's quad sits where the filter's quads sit. The
