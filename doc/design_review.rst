@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first build, the landed circuit once more,
-and the model, its trim search and the logic's flow once they ran. The tables keep each finding, how serious it was, what was changed, and the run that
+the model, its trim search and the logic's flow once they ran, and the signed-off circuit once
+more before the modes. The tables keep each finding, how serious it was, what was changed, and the run that
 answers it. Each figure names the bench that made it and whether it comes from the schematic or
 from integrator 1 drawn and extracted; the corner is typical unless the run names another.
 "Not run yet" says why. The first two tables keep the figures of their own time, and the rows
@@ -315,3 +316,113 @@ extracted, unless a row says otherwise; the whole-run figures are in the README'
        bench reads both and says that LVS is not run.
      - flow.setup_slack_ns and flow.hold_slack_ns, the worst of slow and fast; report readers
        tested on own excerpts (tests/test_flow.py).
+
+Fifth review
+------------
+
+The signed-off circuit was read again, netlists and reruns of its decks, before the modes were
+added. Each finding below could let a part pass CI and miss its corner in a system. Figures come
+from ``signoff sim`` of the bench named, schematic with integrator 1 extracted, at tt, slow_cold
+and fast_hot in that order, unless a row says otherwise; the whole-run figures are in the README's
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - V1
+     - The trim window sat high. From the trial margins the search's threshold was 204.0,
+       202.1 and 205.0 kHz against 202.0 kHz by design, so at fast_hot every part landed in 201 to
+       205 kHz and mismatch samples reached 204.8 kHz.
+     - high
+     - Three causes removed or taken into the design equation (design notes on the trim window
+       and on the threshold's attempts): 40 pF auto-zero capacitors, so the op-amp's input
+       capacitance takes a quarter of the loop gain it took; a scaled replica of integrator 2's
+       load on the master's op-amp; and the quad's chord conductance at Va, 0.52 to 0.81% under
+       its small-signal G, taken off the ladder ratio at the middle of that range.
+     - Own row trim_threshold (cal bench): 202.42, 201.59 and 203.25 kHz after the three changes.
+       fast_hot stays 0.25 kHz over 203 kHz, and the row is pending with its attempts.
+   * - V2
+     - VC1 - VC2 followed the supply: at a fixed code the corner moved 2.94% (tt) from 1.62 to
+       1.98 V, because the string's PMOS source worked at VDD minus the string top while its diode
+       did not.
+     - high
+     - A replica of the string's source, its drain held at the string top by a small pair that
+       trims the diode's current by up to half (design notes on the string current and on the
+       trim loop's ringing).
+     - Own row supply_shift (supply bench, ac at the code nearest 200 kHz): +2.94, +4.45, +1.89%
+       before; -0.07, +0.30, -0.21% after. headroom.stop_margin_mv 14.5 mV (61 mV before).
+   * - V3
+     - The master had a DC solution with both op-amp outputs at VDD in reset, which a trial took
+       for code 63, about 350 kHz, with nothing to leave it.
+     - high
+     - A high-threshold gate on the op-amp's inputs pulls its bias input low while either input
+       sits near VDD; the sleep clamps then take the outputs down (design note on the master's
+       dead state).
+     - Own row master_start (from .ic at VDD on outputs and inputs): never recovered in 10 us
+       before; 1.49, 1.40 and 1.70 us after, against the 3 us of the wake phase.
+   * - V4
+     - One res_high_po unit carried the whole ladder current, 2.8 to 4.3 mA, over the kit's
+       500 uA per um and far over its preferred 100 uA per um; no row measured the current.
+     - medium
+     - Top resistor as ten banks of ten units, the same resistance (design note on the ladder's
+       top resistor).
+     - Reported row idd_busy: 4,253, 3,188 and 5,555 uA while BUSY, against 612, 418 and 933 uA
+       in normal operation; about 60 uA per um of width in each unit at tt.
+   * - V5
+     - CI took 31 min 49 s, and the modes add benches.
+     - medium
+     - The cal transient at reltol 1e-3, which takes a third of its time points away and moves
+       each trial margin by under 10 uV; the 20 ns step limit stays (design note on the
+       calibration transient's time).
+     - One tt cal run: 6 min 44 s before, 4 min 4 s after, same code and trial margins within
+       0.007% of Vb. Whole CI time in the README.
+   * - V6
+     - model_agreement (2%) could not see a model one code high, since one code is 1.92 to
+       1.95%.
+     - medium
+     - Own row model_code on model.code_difference, 0 at every corner.
+     - Model bench; see the README's table.
+   * - V7
+     - The model's yield centred 0.7 to 1.3% under the transistor samples it was set beside, and
+       its mismatch figures looked low against the kit's files.
+     - medium
+     - The figures are the continuous models' matching constants, which ngspice draws here
+       (sw_mm_cmim 4.7e-3, not the 0.028 of the kit's older MIM file, which is not loaded), now
+       cited in the code. The I_S mirrors take gm/ID from the block run (14.0/V, not an assumed
+       20/V). The rest of the offset is the five samples' own mean, which no zero-mean draw gives
+       (design notes on the quad law and the mirror's gm/ID, doc/model.rst).
+     - Yield of ``make model`` in doc/model/records.rst.
+   * - V8
+     - 21 of 27 one-line slips in the model passed every test.
+     - medium
+     - Tests on synthetic block runs with known answers for fit.taps, fit.admittances,
+       fit.parameters and the THD; the model's own exception types.
+     - 30 slips, each failing at least one test (doc/model.rst).
+   * - V9
+     - The model's THD was 11 dB low at 100 mVpp: it had only a cubic term, while the transistors'
+       THD grows about 6.6 dB per doubling.
+     - medium
+     - The quads' law G v (1 + a2 |v| + a3 v^2), fitted on the quad input sweep (design note on
+       the quad law).
+     - THD at 100, 400 and 1000 mVpp in doc/model/records.rst.
+   * - V10
+     - The datasheet left out what a user needs: input resistance and the gain against the
+       source, BUSY current, settling after a forced code, a step limit for the production test,
+       area, power-down, output load, a recalibration rule.
+     - medium
+     - All in doc/datasheet.rst, from the whole run (new rows rin_kohm and idd_busy_ua of the cal
+       bench, a code-step bench, tools/area.py).
+     - make datasheet; reported rows code_settle_full_scale, code_settle_one_code, code_delay.
+   * - V11
+     - The start-up row names every bias current and output common mode, and the bench judged
+       the total supply current.
+     - low
+     - The start-up bench probes I_S and IBF1 to IBF4 with 0 V sources in its own copy of the
+       core (design note on the start-up bench's currents).
+     - startup.settle_us 0.54, 5.49 and 0 us.

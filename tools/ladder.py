@@ -11,21 +11,22 @@ UNIT_L = 5.34
 # code step (1.02 ** 0.5). The search keeps a code only while the master's Vo stays below Vb, so
 # it lands between one step under and exactly on the threshold; the half step centres that span.
 # The master integrates Va through its quad's chord conductance, G (1 + a2 Va + a3 Va^2) in the
-# quads' law, while the filter's corner follows the small-signal G. At the ladder's Va the chord
-# reads 0.52 to 0.81% low over the corners (master_error.py's quad_at_va_pct at slow_cold, tt and
-# fast_hot), so the ratio takes the middle of that range off.
+# quads' law, while the filter's corner follows the small-signal G. The drop grows linearly with
+# Va (-0.27% at 50 mV and -0.59% at 100 mV at tt), so Va is kept near 60 mV, where it is 0.26 to
+# 0.40% over the corners (half of master_error.py's quad_at_va_pct at the earlier 120 mV), and the
+# ratio takes the middle of that range off.
 TARGET_HZ = 200e3
 PERIOD = 1e-6
 CODE_STEP = 1.02
-CHORD = -0.0065
+CHORD = -0.0033
 RATIO = 2 * math.pi * TARGET_HZ * PERIOD * math.sqrt(CODE_STEP) * (1 + CHORD)
 
 # Banks of units in parallel, so Vb/Va = 1 + N_VA/N_VB_TOP + N_VA/N_VB_BOTTOM.
-N_VA = 12           # VAP to VAN, 35 ohm: the master quad's r*G load lowers Va by under 0.3%
+N_VA = 24           # VAP to VAN, 18 ohm: the master quad's r*G load lowers Va by under 0.2%
                     # (built as 2 N_VA branches of two units, whose midpoints form VMID)
-N_VB_TOP = 92       # VBP to VAP
-N_VB_BOTTOM = 92    # VAN to VBN
-# The top resistor, from the enable switch to VBP, sets the ladder current and so Va (near 0.1 V
+N_VB_TOP = 181       # VBP to VAP
+N_VB_BOTTOM = 181    # VAN to VBN
+# The top resistor, from the enable switch to VBP, sets the ladder current and so Va (near 60 mV
 # at 1.8 V). One unit would carry up to 4.5 mA (ff, 1.98 V, res low, -40 C), 0.8 mA per um of
 # width. The device details of the SKY130 PDK (P+ poly precision resistors, operating ranges)
 # give valid models up to 500 uA/um and prefer 100 uA/um or less, so the top is a square of
