@@ -343,10 +343,12 @@ table.
      - Three causes removed or taken into the design equation (design notes on the trim window
        and on the threshold's attempts): 40 pF auto-zero capacitors, so the op-amp's input
        capacitance takes a quarter of the loop gain it took; a scaled replica of integrator 2's
-       load on the master's op-amp; and the quad's chord conductance at Va, 0.52 to 0.81% under
-       its small-signal G, taken off the ladder ratio at the middle of that range.
-     - Own row trim_threshold (cal bench): 202.42, 201.59 and 203.25 kHz after the three changes.
-       fast_hot stays 0.25 kHz over 203 kHz, and the row is pending with its attempts.
+       load on the master's op-amp; and the quad's chord conductance at Va, which falls under
+       its small-signal G in proportion to Va. Va is halved to about 60 mV, and the ladder ratio
+       takes the middle of the remaining 0.26 to 0.40% off.
+     - Own row trim_threshold (cal bench): 203.9 kHz at tt after the first two changes; 202.42,
+       201.59 and 203.25 kHz with the chord taken off at the full Va; 201.79, 201.31 and
+       202.47 kHz with Va halved.
    * - V2
      - VC1 - VC2 followed the supply: at a fixed code the corner moved 2.94% (tt) from 1.62 to
        1.98 V, because the string's PMOS source worked at VDD minus the string top while its diode
