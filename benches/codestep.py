@@ -10,8 +10,10 @@ from benches import deck  # noqa: E402
 from model import measure  # noqa: E402
 
 # (time, code): full scale up and down, then one code up and one down as the production test does
-STEPS = [(0.0, 0), (10e-6, 63), (20e-6, 0), (30e-6, 36), (40e-6, 37), (50e-6, 36)]
-STOP = 60e-6
+# The first step waits 10 us after the 5 us supply ramp, since the bias takes up to 5.5 us to
+# settle (start-up row at slow_cold).
+STEPS = [(0.0, 0), (15e-6, 63), (30e-6, 0), (45e-6, 36), (60e-6, 37), (75e-6, 36)]
+STOP = 90e-6
 EDGE = 2e-9
 # a tenth of a code step, the taps being 2% apart
 BAND = 0.002

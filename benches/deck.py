@@ -87,6 +87,17 @@ def bench(main):
         sys.exit(1)
 
 
+def second_order():
+    """Refuse a run in a mode that the circuit does not have yet: only ORDER 0 is built."""
+    order = os.environ.get("SIGNOFF_ORDER", "0")
+    try:
+        value = float(order)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_ORDER is {order!r}, not a number") from None
+    if value != 0:
+        raise BenchError(f"ORDER {order} asked for, and the third-order mode is not built")
+
+
 def need(values, name):
     value = values.get(name.lower())
     if value is None or not math.isfinite(value):

@@ -48,6 +48,7 @@ def shares(path):
 
 
 def main():
+    deck.second_order()
     code, corner = deck.nearest_code()
     values = deck.run("noise", deck.compose("noise.cir", levels=deck.LEVELS[:-1], params=deck.bits(code)))
     print(f"code = {code}")

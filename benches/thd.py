@@ -19,6 +19,7 @@ TRIES = 3
 
 
 def main():
+    deck.second_order()
     folder = Path(deck.environment()["dir"])
     # A corner may set input_cm_offset to move the input common mode off VCM (its range is +-50 mV).
     offset = float(os.environ.get("SIGNOFF_INPUT_CM_OFFSET", "0"))
