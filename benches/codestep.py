@@ -10,10 +10,10 @@ from benches import deck  # noqa: E402
 from model import measure  # noqa: E402
 
 # (time, code): full scale up and down, then one code up and one down as the production test does
-# The first step waits 10 us after the 5 us supply ramp, since the bias takes up to 5.5 us to
-# settle (start-up row at slow_cold).
-STEPS = [(0.0, 0), (15e-6, 63), (30e-6, 0), (45e-6, 36), (60e-6, 37), (75e-6, 36)]
-STOP = 90e-6
+# The run starts from the operating point at code 0, the start-up having its own row. A full-scale
+# step takes up to about 11 us at slow_cold, a one-code step about 2 us.
+STEPS = [(0.0, 0), (2e-6, 63), (17e-6, 0), (32e-6, 36), (38e-6, 37), (44e-6, 36)]
+STOP = 50e-6
 EDGE = 2e-9
 # a tenth of a code step, the taps being 2% apart
 BAND = 0.002

@@ -1,11 +1,11 @@
 pontune code forced through TM and CODE_IN, from full-scale steps down to one code
 * RST_N stays low, so the calibration sleeps and CODE follows CODE_IN without the clock
-vsup VDD 0 pwl(0 0 5u {vdd})
+vsup VDD 0 {vdd}
 vss VSS 0 0
 vrst RST_N 0 0
 vclk CLK 0 pulse(0 {vdd} 0.25u 2n 2n 0.498u 1u)
 vrecal RECAL 0 0
-vtm TM 0 pwl(0 0 5u {vdd})
+vtm TM 0 {vdd}
 * CODE_IN sources
 
 bref 0 IREF I = 10e-6*(temper+273.15)/300.15
