@@ -16,9 +16,10 @@ evcm CMB 0 VCM 0 1
 
 xladder WAKE WAKEB VAP VAN VBP VBN VMID VCM IBM3 IBM4 VDD VSS ladder
 * the master's quad loads the Va taps through its input switches as it integrates, with its
-* outputs on the virtual ground
-xsip VAP VDD MQP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xsin VAN VDD MQN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* outputs on the virtual ground; the last run opens the switches, as in the hold cycle
+vintm INTM 0 {vdd}
+xsip VAP INTM MQP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xsin VAN INTM MQN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xqm MQP MQN CMB CMB T37 VB VSS quad w=20.3
 
 * quads of the filter's width on six taps; inputs swept about VCM by vd, outputs held at VCM by vx
@@ -115,9 +116,9 @@ op
 let vb_v = v(VB)
 let vcm_v = v(VCM)
 let va_v = v(MQP)-v(MQN)
-let vb_tap_v = v(VBP)-v(VBN)
+let vb_loaded_v = v(VBP)-v(VBN)
 let va_cm_v = (v(MQP)+v(MQN))/2
-print vb_v vcm_v va_v vb_tap_v va_cm_v
+print vb_v vcm_v va_v vb_loaded_v va_cm_v
 let rz1_ohm = 0.1/(-i(vrz1))
 let rz2_ohm = 0.1/(-i(vrz2))
 print rz1_ohm rz2_ohm
@@ -144,5 +145,12 @@ let ycap = i(vcap)
 let yterm = i(einp)
 let yopamp = i(vinp)
 wrdata model_admittance.txt ycap yterm yopamp
+
+* Vb as the comparator takes it, in the hold cycle with the master's quad off the Va taps. The
+* quad's r G Va draws on the ladder while it integrates and moves Vb by about 0.1%.
+alter vintm dc=0
+op
+let vb_hold_v = v(VBP)-v(VBN)
+print vb_hold_v
 quit
 .endc

@@ -5,9 +5,13 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import deck  # noqa: E402
+from model import measure  # noqa: E402
+from model.pontune import STORAGE_TIME  # noqa: E402
 
 BITS = 6
 
@@ -55,7 +59,36 @@ def read(values, vdd):
     return Search(code, trials, cycles)
 
 
+def at_decision(path, vdd, found):
+    """The trials with Vo and Vb taken where the comparator takes them, STORAGE_TIME after each strobe rises.
+
+    The comparator holds Vb on its plates until then, and the kick of its storage phase moves the
+    ladder's Vb by about 0.1% from its value at the strobe.
+    """
+    try:
+        time, _, _, vo, _, vb, _, strobe, _, _ = measure.read_columns(path, 10)
+    except measure.MeasureError as error:
+        raise deck.BenchError(str(error)) from None
+    high = strobe > 0.5 * vdd
+    edges = [k for k in range(1, len(time)) if high[k] and not high[k - 1]]
+    if len(edges) != len(found.trials):
+        raise deck.BenchError(f"{path}: {len(edges)} strobes for {len(found.trials)} trials")
+    trials = []
+    for trial, k in zip(found.trials, edges):
+        # crossing of the strobe's edge, then the end of the comparator's storage
+        rise = time[k - 1] + (0.5 * vdd - strobe[k - 1]) / (strobe[k] - strobe[k - 1]) * (time[k] - time[k - 1])
+        taken = rise + STORAGE_TIME
+        if taken > time[-1]:
+            raise deck.BenchError(f"{path} ends before the decision of trial {trial.code}")
+        trials.append(trial._replace(vo=float(np.interp(taken, time, vo)), vb=float(np.interp(taken, time, vb))))
+    return found._replace(trials=trials)
+
+
 def search():
-    """Code found from power-up, each trial as (code, Vo, Vb, Vo above Vb), and the cycles that BUSY was high."""
+    """Code found from power-up, each trial as (code, Vo, Vb, Vo above Vb), and the cycles that BUSY was high.
+
+    Vo and Vb are those at the comparator's decision.
+    """
     values = deck.run("model_search", deck.compose("model_search.cir", levels=["master"]), minutes=10)
-    return read(values, float(deck.environment()["vdd"]))
+    vdd = float(deck.environment()["vdd"])
+    return at_decision(Path(deck.environment()["dir"]) / "model_search.txt", vdd, read(values, vdd))

@@ -52,7 +52,10 @@ it) into C for one clock period, with G (1 + a2 Va + a3 Va^2) from its law, behi
 capacitor of 40 pF that shares the
 op-amp's input with its input capacitance. The states are the virtual ground and the op-amp's
 three, and the system is linear, so each phase is one matrix exponential. Vo is read when the
-comparator decides, 1.63 us after integration starts, and the bit is cleared when Vo > Vb. The
+comparator decides, 1.63 us after integration starts, and the bit is cleared when Vo > Vb. Vb is
+the ladder's with the master's input switches open, as in the hold cycle. While the quad
+integrates it draws r G Va from the Va taps, and the ladder's Vb then sits 0.15% lower at tt, but
+it is back within 0.01% when the comparator takes Vb at the end of its offset storage. The
 ramp loses about r G / (C wt) to the r G load on a virtual ground that lags the ramp, 5% at tt
 and 8% at slow_cold, which is why the op-amp's mid-band gain matters. The six-step search is the
 logic's: from the MSB, a bit is kept while Vo stays below Vb.
@@ -112,6 +115,10 @@ transistors'), which the row model_code holds to 0, and model.trim_error_pct, th
 trimmed corner against the transistors', which the row model_agreement holds to 2%. One code is
 a 2% step, so a model one code off can still meet model_agreement, and model_code is the row
 that catches it.
+
+The transistors' Vo and Vb of each trial are read where the comparator takes them, 130 ns after
+the strobe rises, at the end of its offset storage. At the strobe itself the ladder's Vb is
+still recovering from the integrate cycle, and the storage's kick then moves it by about 0.06%.
 
 Agreement
 ---------

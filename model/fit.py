@@ -116,7 +116,7 @@ def parameters(folder, printed, corner):
         unit, terminal, opamp_input = admittances(folder / "model_admittance.txt")
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
-    for name in ("va_v", "vb_tap_v", "rz1_ohm", "rz2_ohm", "nmos_mirror_gm_per_id", "pmos_mirror_gm_per_id"):
+    for name in ("va_v", "vb_hold_v", "rz1_ohm", "rz2_ohm", "nmos_mirror_gm_per_id", "pmos_mirror_gm_per_id"):
         if name not in printed or not math.isfinite(printed[name]):
             raise ModelError(f"the block runs printed no {name}")
 
@@ -148,6 +148,6 @@ def parameters(folder, printed, corner):
         lead1=float(printed["rz1_ohm"]),
         lead2=float(printed["rz2_ohm"]),
         va=float(printed["va_v"]),
-        vb=float(printed["vb_tap_v"]),
+        vb=float(printed["vb_hold_v"]),
         taps=[float(x) for x in tap],
     )

@@ -25,7 +25,8 @@ HALF_LENGTH = 14.7
 
 # time from the start of integration to the comparator's decision: the integrate cycle, half the
 # hold cycle to the strobe, and the preamplifier's 130 ns of offset storage
-DECISION_TIME = PERIOD + 0.5 * PERIOD + 130e-9
+STORAGE_TIME = 130e-9
+DECISION_TIME = PERIOD + 0.5 * PERIOD + STORAGE_TIME
 
 # Kit mismatch, as ngspice draws it here: the matching constants of the SKY130 continuous models'
 # global parameters (sw_mm_*), each divided by sqrt(W L) in um, or sqrt(W) for a resistor head.

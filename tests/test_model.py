@@ -303,7 +303,7 @@ def block_runs(folder):
     write_opamp(folder / "model_opamp.txt", AMP)
     write_opamp(folder / "model_opamp_master.txt", replace(AMP, gain=9000.0))
     write_admittances(folder / "model_admittance.txt")
-    return {"va_v": 0.108, "vb_tap_v": 0.138, "rz1_ohm": 637.0, "rz2_ohm": 450.0,
+    return {"va_v": 0.108, "vb_loaded_v": 0.1378, "vb_hold_v": 0.138, "rz1_ohm": 637.0, "rz2_ohm": 450.0,
             "nmos_mirror_gm_per_id": 4.8, "pmos_mirror_gm_per_id": 14.0}
 
 
@@ -393,7 +393,7 @@ def test_parameters_of_a_whole_block_run(tmp_path):
     assert (p.nmos_mirror_gm_per_id, p.pmos_mirror_gm_per_id) == (4.8, 14.0)
 
 
-@pytest.mark.parametrize("name", ["va_v", "vb_tap_v", "rz1_ohm", "rz2_ohm", "nmos_mirror_gm_per_id",
+@pytest.mark.parametrize("name", ["va_v", "vb_hold_v", "rz1_ohm", "rz2_ohm", "nmos_mirror_gm_per_id",
                                   "pmos_mirror_gm_per_id"])
 def test_parameters_without_a_printed_figure_fail(tmp_path, name):
     printed = block_runs(tmp_path)

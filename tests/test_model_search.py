@@ -1,8 +1,10 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benches import deck, model_search
+from model.pontune import STORAGE_TIME
 
 CASES = Path(__file__).parent / "cases"
 
@@ -83,3 +85,37 @@ def test_unresolved_decision():
 def test_wrong_supply():
     with pytest.raises(deck.BenchError):
         model_search.read(measures("fast_hot"), 3.6)
+
+
+# Vo and Vb at the decision
+
+def write_search(path, vdd, strobes, vo, vb):
+    """A model_search.txt with a linear Vo and Vb and the strobe rising at the given times."""
+    time = np.arange(0, 40e-6, 10e-9)
+    strobe = np.zeros(len(time))
+    for rise in strobes:
+        strobe[(time >= rise) & (time < rise + 1e-6)] = vdd
+    columns = []
+    for vector in (np.zeros(len(time)), vo(time), vb(time), strobe, np.zeros(len(time))):
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_decision_takes_vo_and_vb_after_the_storage(tmp_path):
+    found = model_search.read(measures("tt"), 1.8)
+    strobes = [18.755e-6 + 4e-6 * k for k in range(6)]
+    write_search(tmp_path / "search.txt", 1.8, strobes, lambda t: 1e3 * t, lambda t: 0.137 + 1e2 * t)
+    decided = model_search.at_decision(tmp_path / "search.txt", 1.8, found)
+    assert [trial.code for trial in decided.trials] == [trial.code for trial in found.trials]
+    # the strobe steps between two samples 10 ns apart, and its crossing lies halfway, at the rise
+    for trial, rise in zip(decided.trials, strobes):
+        taken = rise + STORAGE_TIME
+        assert trial.vo == pytest.approx(1e3 * taken, rel=1e-9)
+        assert trial.vb == pytest.approx(0.137 + 1e2 * taken, rel=1e-9)
+
+
+def test_decision_without_every_strobe_fails(tmp_path):
+    found = model_search.read(measures("tt"), 1.8)
+    write_search(tmp_path / "search.txt", 1.8, [18.755e-6], lambda t: t, lambda t: t)
+    with pytest.raises(deck.BenchError, match="1 strobes for 6 trials"):
+        model_search.at_decision(tmp_path / "search.txt", 1.8, found)
