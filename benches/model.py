@@ -16,9 +16,19 @@ def main():
     settings = deck.environment()
     folder = Path(settings["dir"])
 
-    # block runs and the fit
+    # block runs and the fit: the blocks, the master's tap over three trials, and the master with
+    # stiff inputs at the block run's Va and code-37 tap
     printed = deck.run("model_blocks", deck.compose("model_blocks.cir", levels=[]))
-    parameters = fit.parameters(folder, printed, settings["corner"])
+    searches = []
+    for name, path in zip(("up", "down"), fit.TAP_PATHS):
+        codes = {f"t{number}b{bit}": code >> bit & 1 for number, code in enumerate(path) for bit in range(model.BITS)}
+        searches.append(deck.run(f"model_tap_{name}", deck.compose("model_tap.cir", levels=["master"], params=codes),
+                                 minutes=10))
+    taps = fit.taps(folder / "model_taps.txt")
+    at = {"vcm": deck.need(printed, "vcm_v"), "tap": taps[model.WINDOW_CODE], "va": deck.need(printed, "va_source_v")}
+    printed |= deck.run("model_window", deck.compose("model_window.cir", levels=["master"],
+                                                     params={name: f"{value:.9g}" for name, value in at.items()}))
+    parameters = fit.parameters(folder, printed, settings["corner"], *searches)
     parameters.save(folder / "model_parameters.json", f"fitted by benches/model.py at {settings['corner']}")
 
     # the model's trim
@@ -38,8 +48,10 @@ def main():
     print(f"model_corner_at_transistor_code_khz = {model.corner_hz(parameters, transistor_code) / 1e3:.3f}")
     print(f"transistor_cycles = {found.cycles}")
     # each trial's Vo against Vb, on the transistors and in the model
+    previous = found.trials[0].code
     for number, trial in enumerate(found.trials):
-        predicted = model.master_output(parameters, trial.code)
+        predicted = model.master_output(parameters, trial.code, previous=previous, number=number)
+        previous = trial.code
         print(f"trial{number}_code = {trial.code}")
         print(f"trial{number}_transistor_margin_pct = {100 * (trial.vo / trial.vb - 1):.3f}")
         print(f"trial{number}_model_margin_pct = {100 * (predicted / parameters.vb - 1):.3f}")
@@ -50,6 +62,12 @@ def main():
     print(f"model_opamp_gain_db = {20 * math.log10(parameters.opamp_gain):.2f}")
     print(f"model_opamp_unity_mhz = {parameters.opamp_unity_hz / 1e6:.2f}")
     print(f"model_capacitance_pf = {parameters.capacitance * 1e12:.3f}")
+    print(f"model_window_pct = {100 * (parameters.window - 1):.3f}")
+    print(f"model_ramp_pct = {100 * (parameters.ramp - 1):.3f}")
+    for number, kick in enumerate(parameters.tap_kicks):
+        print(f"model_tap_kick{number}_pct = {100 * kick:.3f}")
+    for number, residue in enumerate(parameters.tap_residues):
+        print(f"model_tap_residue{number}_pct = {100 * residue:.3f}")
     print(f"model_mirror_sigma_pct = {100 * model.mirror_sigma(parameters):.3f}")
     print(f"trim_error_pct = {100 * abs(model_corner / transistor_corner - 1):.3f}")
     return 0

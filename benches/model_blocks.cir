@@ -118,7 +118,8 @@ let vcm_v = v(VCM)
 let va_v = v(MQP)-v(MQN)
 let vb_loaded_v = v(VBP)-v(VBN)
 let va_cm_v = (v(MQP)+v(MQN))/2
-print vb_v vcm_v va_v vb_loaded_v va_cm_v
+let va_source_v = v(VAP)-v(VAN)
+print vb_v vcm_v va_v vb_loaded_v va_cm_v va_source_v
 let rz1_ohm = 0.1/(-i(vrz1))
 let rz2_ohm = 0.1/(-i(vrz2))
 print rz1_ohm rz2_ohm
@@ -127,10 +128,13 @@ let nmos_mirror_gm_per_id = @m.xbias.xmn3.msky130_fd_pr__nfet_01v8_lvt[gm]/abs(@
 let pmos_mirror_gm_per_id = @m.xbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.xbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[id])
 print nmos_mirror_gm_per_id
 print pmos_mirror_gm_per_id
-wrdata model_taps.txt v(VB) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7) v(T8) v(T9) v(T10) v(T11) v(T12) v(T13) v(T14) v(T15) v(T16) v(T17) v(T18) v(T19) v(T20) v(T21) v(T22) v(T23) v(T24) v(T25) v(T26) v(T27) v(T28) v(T29) v(T30) v(T31) v(T32) v(T33) v(T34) v(T35) v(T36) v(T37) v(T38) v(T39) v(T40) v(T41) v(T42) v(T43) v(T44) v(T45) v(T46) v(T47) v(T48) v(T49) v(T50) v(T51) v(T52) v(T53) v(T54) v(T55) v(T56) v(T57) v(T58) v(T59) v(T60) v(T61) v(T62) v(T63)
 
 * each quad's output current against its differential input, then against its output
 dc vvd -0.4 0.4 0.02
+* The taps come from the sweep, at DC. The operating point above ends its ramp after 20 us, when at
+* slow_cold the bias's trim loop still holds the taps 0.5% under their DC values, and the quads are
+* swept at DC.
+wrdata model_taps.txt v(VB) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7) v(T8) v(T9) v(T10) v(T11) v(T12) v(T13) v(T14) v(T15) v(T16) v(T17) v(T18) v(T19) v(T20) v(T21) v(T22) v(T23) v(T24) v(T25) v(T26) v(T27) v(T28) v(T29) v(T30) v(T31) v(T32) v(T33) v(T34) v(T35) v(T36) v(T37) v(T38) v(T39) v(T40) v(T41) v(T42) v(T43) v(T44) v(T45) v(T46) v(T47) v(T48) v(T49) v(T50) v(T51) v(T52) v(T53) v(T54) v(T55) v(T56) v(T57) v(T58) v(T59) v(T60) v(T61) v(T62) v(T63)
 wrdata model_quad_in.txt i(eop0)-i(eon0) i(eop16)-i(eon16) i(eop32)-i(eon32) i(eop40)-i(eon40) i(eop48)-i(eon48) i(eop63)-i(eon63)
 dc vvx -0.1 0.1 0.01
 wrdata model_quad_out.txt i(eop0)-i(eon0) i(eop16)-i(eon16) i(eop32)-i(eon32) i(eop40)-i(eon40) i(eop48)-i(eon48) i(eop63)-i(eon63)

@@ -49,16 +49,45 @@ tests check.
 
 Master and search. The master's quad integrates the ladder's Va (measured with the quad loading
 it) into C for one clock period, with G (1 + a2 Va + a3 Va^2) from its law, behind an auto-zero
-capacitor of 40 pF that shares the
-op-amp's input with its input capacitance. The states are the virtual ground and the op-amp's
-three, and the system is linear, so each phase is one matrix exponential. Vo is read when the
-comparator decides, 1.63 us after integration starts, and the bit is cleared when Vo > Vb. Vb is
-the ladder's with the master's input switches open, as in the hold cycle. While the quad
-integrates it draws r G Va from the Va taps, and the ladder's Vb then sits 0.15% lower at tt, but
-it is back within 0.01% when the comparator takes Vb at the end of its offset storage. The
-ramp loses about r G / (C wt) to the r G load on a virtual ground that lags the ramp, 5% at tt
-and 8% at slow_cold, which is why the op-amp's mid-band gain matters. The six-step search is the
-logic's: from the MSB, a bit is kept while Vo stays below Vb.
+capacitor of 40 pF that shares the op-amp's input with its input capacitance. The states are the
+virtual ground and the op-amp's three, and the system is linear, so each phase is one matrix
+exponential. Vo is read when the comparator decides, 1.63 us after integration starts, and the
+bit is cleared when Vo > Vb. The ramp loses about r G / (C wt) to the r G load on a virtual
+ground that lags the ramp, 5% at tt and 8% at slow_cold, which is why the op-amp's mid-band gain
+matters. The six-step search is the logic's: from the MSB, a bit is kept while Vo stays below Vb.
+
+Three things set the master apart from an integrator on a still tap, and each is measured in a
+block run at the corner:
+
+- Vb is the ladder's with the master's input switches open, as in the hold cycle. While the quad
+  integrates it draws r G Va from the Va taps, and the ladder's Vb then sits 0.15% lower at tt,
+  but it is back within 0.01% when the comparator takes Vb at the end of its offset storage.
+- The master's dV is not the tap's. As RST falls, the charge of the 80 um auto-zero switches takes
+  the virtual ground's common mode down by about 40 mV for a few ns, and the quad's gates pull
+  VC1M and VB with it through selector M and the string. Selector M also leaves part of the last
+  code step on VC1M, and at slow_cold the bias's trim loop is still moving the taps when the
+  search runs. The master integrates on
+
+      dV_n = dV(code) (1 + k_n) + rho_n (dV(previous) - dV(code))
+
+  for trial n of the search (n = 0 to 5), where dV(code) is the tap at DC and previous the code
+  of trial n - 1. The tap deck (benches/model_tap.cir) runs the calibration side of the core
+  without the logic through six trials with the search's timing and averages VC1M - VB over each
+  integrate cycle. The model bench runs it on two searches, 32, 48, 40, 36, 38, 37 and 32, 16,
+  24, 28, 26, 27, whose steps are opposite in every trial, and the two equations of each trial
+  give k_n and rho_n. The first trial has no step and runs on the filter's tap, which the filter's
+  quads hold through selector F. The steps of trial n are always 2^(5 - n) codes, so rho_n
+  belongs to its trial and need not be linear in the step.
+- The charge over a trial is not G Va T. After the integrate cycle the quad's input returns to
+  VMID through the 1 um switch within a few ns and the quad passes that tail on, and the quad in
+  the master passes a little less than the law at its Va. The window deck
+  (benches/model_window.cir) runs the master alone with stiff Va, VMID and control voltages at
+  code 37 for T = 1 us and for T = 0.5 us. Each Vo at the decision is a (T + tau), and the model
+  does the same two trials with neither correction. The master's ramp is then a / a_model and
+  its window 1 + (tau - tau_model)/T, and the model scales Va by both.
+
+The taps come from the block deck's DC sweep. Its operating point before the sweep ends a 20 us
+ramp, when the bias's trim loop still holds the taps up to 0.5% under DC at slow_cold.
 
 Distortion. The biquad is run in time with ideal integrators and the quads' law, and THD is
 the harmonic sum from the output's spectrum. For a quad input v = V sin(wt), the third harmonic
@@ -123,17 +152,33 @@ still recovering from the integrate cycle, and the storage's kick then moves it 
 Agreement
 ---------
 
-The model bench at each corner through ``signoff sim``, on the commit that adds the quads' |v|
-term and the mirrors' gm/ID (schematic, integrator 1 extracted), gives:
+The model bench at each corner through ``signoff sim`` (schematic, integrator 1 extracted), with
+the master's tap and window of the section above (runs /tmp/runs/model2/n_*), gives:
 
 =========  ==========  ===========  ===============  ================  ==============
 corner     model code  transistor   model corner     transistor        trim error
                        code         (kHz)            corner (kHz)      (%)
 =========  ==========  ===========  ===============  ================  ==============
-tt         37          37           201.18           201.63            0.224
-slow_cold  33          33           199.76           199.77            0.002
-fast_hot   44          44           203.03           203.11            0.036
+tt         37          37           201.91           202.30            0.193
+slow_cold  30          30           198.81           198.68            0.063
+fast_hot   45          45           201.33           201.52            0.094
 =========  ==========  ===========  ===============  ================  ==============
+
+The last three trials' margins, (Vo - Vb)/Vb in %, transistors against model:
+
+=========  =================  =================  =================
+corner     trial 3            trial 4            trial 5
+=========  =================  =================  =================
+tt         -2.029 / -1.979    1.745 / 1.738      -0.197 / -0.147
+slow_cold  -5.345 / -5.478    -1.529 / -1.705    0.347 / 0.194
+fast_hot   -2.810 / -2.847    1.037 / 0.951      -0.866 / -0.895
+=========  =================  =================  =================
+
+At tt and fast_hot the model follows the transistors within 0.09%. At slow_cold it sits 0.13 to
+0.18% low in every trial. Its dV follows the search's within 0.05% in trials 1 to 5 there, and
+Va and Vb in the search are both about 0.08% under the block run's, which cancels in the decision,
+so the rest is not yet placed. The window deck measures the ramp at code 37 only, and the trials
+at slow_cold run on codes 16 to 31.
 
 code_difference is 0 at all three. The records of the last ``make model`` (commit ff5472a)
 predate the quads' |v| term and show 0.57, 0.35 and 0.73%. The v^2 fit then lost the |v| term
@@ -141,9 +186,10 @@ to a G 0.35% low at every code (note 50 in the design notes), which took the fil
 down with it. What is left at tt is mostly integrator 1's layout, which the transistors see
 extracted and the model does not: at tt the schematic gave 201.10 kHz at code 37 against
 201.65 kHz extracted (model bench through ``signoff sim --schematic``, before the |v| term). The
-model also takes integrator 2's op-amp load for both integrators.
+model also takes integrator 2's op-amp load for both integrators. The parameters in model/params
+come from the runs above, after those records.
 
-THD at tt, the model at code 37 (parameters of the tt run above) against the thd bench on
+THD at tt, the model at code 37 (parameters of the model bench on the commit that added the quads' |v| term) against the thd bench on
 the transistors in the records (schematic, integrator 1 extracted):
 
 ===========  ==========  ===============
@@ -166,7 +212,7 @@ The trimmed corner's spread is set by where the search's threshold falls between
 apart, more than by the error between master and filter. The first yield run drew only the
 quads, capacitors and comparator, and every instance landed on the nominal code (note 40 in the
 design notes). I_S and the tap string are common to master and filter, and with those drawn,
-200 instances a corner (seed 2026, parameters of the runs above) give:
+200 instances a corner (seed 2026, parameters of the model bench on the commit that added the quads' |v| term) give:
 
 =========  ==========  ==========  ==========  ==========  ======
 corner     mean kHz    sigma %     least kHz   most kHz    codes

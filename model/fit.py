@@ -1,12 +1,13 @@
 """Fits the model's parameters to one corner's block runs (benches/model_blocks.cir)."""
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from model import measure
-from model.pontune import CODES, QUAD_LENGTH, WIDTH_G, ModelError, Parameters
+from model.pontune import BITS, CODES, FILTER_SEARCH_CODE, QUAD_LENGTH, WIDTH_G, ModelError, Parameters, ramp_and_window
 
 QUAD_CODES = [0, 16, 32, 40, 48, 63]
 LAW_CODES = [32, 40, 48]
@@ -18,12 +19,16 @@ DRIVE = 0.5
 AC_AT = 200e3
 MID_BAND = 1e6
 OPAMP_NAMES = ["gain", "unity_hz", "zero_hz", "pole2_hz", "pole3_hz"]
+TAP_CODE = 37
 
 
 def taps(path):
-    """dV = VC1 - VB of each code from the operating point: VB, then T0 to T63."""
+    """dV = VC1 - VB of each code at DC: VB, then T0 to T63, the median over the rows of a sweep.
+
+    The sweep's first point continues from the operating point before it and can sit apart.
+    """
     columns = measure.read_columns(path, 2 * (CODES + 1))
-    values = np.array([column[0] for column in columns[1::2]])
+    values = np.array([np.median(column) for column in columns[1::2]])
     return list(values[1:] - values[0])
 
 
@@ -105,8 +110,38 @@ def admittances(path):
     return unit, terminals / DRIVE / len(QUAD_CODES), opamp_input / DRIVE
 
 
-def parameters(folder, printed, corner):
-    """All parameters of one corner from the block runs' files in folder and their printed values."""
+# the tap deck's two searches, whose code steps are opposite in every trial after the first
+TAP_PATHS = ([32, 48, 40, 36, 38, 37], [32, 16, 24, 28, 26, 27])
+
+
+def tap_kicks(up, down, tap):
+    """Each trial's kick k and residue rho from the master's dV in the tap deck's two searches.
+
+    In trial n the master integrates on dV(code) (1 + k) + rho (dV(previous) - dV(code)). The two
+    searches step the other way in every trial, which gives k and rho. The first trial has no step.
+    """
+    kicks, residues = [], []
+    for number in range(BITS):
+        rows, values = [], []
+        for path, printed in zip(TAP_PATHS, (up, down)):
+            code, previous = path[number], path[max(number - 1, 0)]
+            rows.append([tap[code], tap[previous] - tap[code]])
+            values.append(printed[f"tap{number}_v"] - tap[code])
+        if number == 0:
+            kicks.append(float(np.mean(values) / tap[TAP_PATHS[0][0]]))
+            residues.append(0.0)
+            continue
+        kick, residue = np.linalg.solve(np.array(rows), np.array(values))
+        kicks.append(float(kick))
+        residues.append(float(residue))
+    return kicks, residues
+
+
+def parameters(folder, printed, corner, up, down):
+    """All parameters of one corner from the block runs' files in folder and their printed values.
+
+    up and down are the values that the tap deck printed on its two searches.
+    """
     folder = Path(folder)
     try:
         tap = taps(folder / "model_taps.txt")
@@ -116,9 +151,14 @@ def parameters(folder, printed, corner):
         unit, terminal, opamp_input = admittances(folder / "model_admittance.txt")
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
-    for name in ("va_v", "vb_hold_v", "rz1_ohm", "rz2_ohm", "nmos_mirror_gm_per_id", "pmos_mirror_gm_per_id"):
+    for name in ("va_v", "vb_hold_v", "rz1_ohm", "rz2_ohm", "nmos_mirror_gm_per_id", "pmos_mirror_gm_per_id",
+                 "vo_long_v", "vo_short_v"):
         if name not in printed or not math.isfinite(printed[name]):
             raise ModelError(f"the block runs printed no {name}")
+    for search, values in (("up", up), ("down", down)):
+        for name in (f"tap{number}_v" for number in range(BITS)):
+            if name not in values or not math.isfinite(values[name]):
+                raise ModelError(f"the tap deck's {search} search printed no {name}")
 
     # uCox against dV: G / ((W/L) dV) = u (1 + slope dV)
     dv = np.array([tap[code] for code in QUAD_CODES])
@@ -130,7 +170,9 @@ def parameters(folder, printed, corner):
     ratio = np.array([quads[code]["r"] for code in QUAD_CODES])
     r_slope, r_offset = np.polyfit(inverse, ratio, 1)
 
-    return Parameters(
+    kicks, residues = tap_kicks(up, down, tap)
+
+    p = Parameters(
         corner=corner,
         ucox=float(a),
         ucox_slope=float(b / a),
@@ -149,5 +191,11 @@ def parameters(folder, printed, corner):
         lead2=float(printed["rz2_ohm"]),
         va=float(printed["va_v"]),
         vb=float(printed["vb_hold_v"]),
+        window=1.0,
+        ramp=1.0,
         taps=[float(x) for x in tap],
+        tap_kicks=kicks,
+        tap_residues=residues,
     )
+    ramp, window = ramp_and_window(p, printed["vo_long_v"], printed["vo_short_v"])
+    return replace(p, ramp=ramp, window=window)

@@ -85,8 +85,12 @@ class Parameters:
     lead1: float               # lead resistor of integrator 1 (ohm)
     lead2: float               # lead resistor of integrator 2 (ohm)
     va: float                  # ladder tap into the master quad, loaded (V)
-    vb: float                  # ladder tap at the comparator (V)
-    taps: list = field(default_factory=list)  # control voltage dV = VC1 - VB for each code (V)
+    vb: float                  # ladder tap at the comparator, in the hold cycle (V)
+    window: float              # the master's Vo over its ramp times T, against the same in the model
+    ramp: float                # the master's ramp against the model's, both with stiff inputs
+    taps: list = field(default_factory=list)  # control voltage dV = VC1 - VB for each code at DC (V)
+    tap_kicks: list = field(default_factory=list)  # the master's dV in each trial over the tap's, less 1
+    tap_residues: list = field(default_factory=list)  # share of each trial's code step left on VC1M
 
     def __post_init__(self):
         for item in fields(self):
@@ -94,6 +98,9 @@ class Parameters:
             if item.name == "corner":
                 if not isinstance(value, str) or not value:
                     raise ModelError("corner must be a name")
+            elif item.name in ("tap_kicks", "tap_residues"):
+                if len(value) != BITS or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in value):
+                    raise ModelError(f"{item.name} must hold {BITS} numbers")
             elif item.name == "taps":
                 if len(value) != CODES or not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in value):
                     raise ModelError(f"taps must hold {CODES} positive numbers")
@@ -104,7 +111,8 @@ class Parameters:
         positive = ["ucox", "load_ratio", "terminal_cap", "opamp_gain", "opamp_unity_hz", "opamp_zero_hz",
                     "opamp_pole2_hz", "opamp_pole3_hz", "master_opamp_gain", "master_opamp_unity_hz",
                     "master_opamp_zero_hz", "master_opamp_pole2_hz", "master_opamp_pole3_hz", "opamp_input_cap",
-                    "nmos_mirror_gm_per_id", "pmos_mirror_gm_per_id", "capacitance", "lead1", "lead2", "va", "vb"]
+                    "nmos_mirror_gm_per_id", "pmos_mirror_gm_per_id", "capacitance", "lead1", "lead2", "va", "vb",
+                    "window", "ramp"]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive: {getattr(self, name)!r}")
@@ -136,9 +144,9 @@ class Parameters:
 
 # quads
 
-def conductance(p, code, width=WIDTH_G, error=0.0):
+def conductance(p, code, width=WIDTH_G, error=0.0, dv=None):
     """G = (W/L) uCox dV, with uCox falling slightly as dV rises; error is a relative mismatch."""
-    dv = p.taps[code]
+    dv = p.taps[code] if dv is None else dv
     return (width / QUAD_LENGTH) * p.ucox * (1 + p.ucox_slope * dv) * dv * (1 + error)
 
 
@@ -303,15 +311,50 @@ def _step(m, b, x, u, t):
 
 AUTO_ZERO_CAP = 40e-12
 
+# the filter's code while the search runs, whose tap carries the filter's quads through selector F
+FILTER_SEARCH_CODE = 32
 
-def master_output(p, code, error=0.0):
+
+WINDOW_CODE = 37
+SHORT_PERIOD = 0.5 * PERIOD
+
+
+def ramp_and_window(p, long_vo, short_vo):
+    """The ramp and window from the master's Vo after integrating for PERIOD and SHORT_PERIOD.
+
+    Each Vo is a (T + tau), a the ramp and tau the time that the switching at the ends of the
+    integrate cycle adds. The model's own a and tau come from the same two trials with ramp and
+    window at 1, at code 37 on the settled tap.
+    """
+    bare = replace(p, ramp=1.0, window=1.0, tap_kicks=[0.0] * BITS, tap_residues=[0.0] * BITS)
+    model_long = master_output(bare, WINDOW_CODE)
+    model_short = master_output(bare, WINDOW_CODE, period=SHORT_PERIOD)
+    span = PERIOD - SHORT_PERIOD
+    ramp, model_ramp = (long_vo - short_vo) / span, (model_long - model_short) / span
+    if ramp <= 0 or model_ramp <= 0:
+        raise ModelError(f"the master's Vo does not rise with the integrate time ({long_vo:.4g} V, {short_vo:.4g} V)")
+    tau, model_tau = long_vo / ramp - PERIOD, model_long / model_ramp - PERIOD
+    return ramp / model_ramp, 1 + (tau - model_tau) / PERIOD
+
+
+def master_tap(p, code, previous=None, number=BITS - 1):
+    """The master's dV averaged over the integrate cycle of the search's trial number, after a step
+    from the previous trial's code."""
+    previous = code if previous is None else previous
+    return p.taps[code] * (1 + p.tap_kicks[number]) + p.tap_residues[number] * (p.taps[previous] - p.taps[code])
+
+
+def master_output(p, code, error=0.0, previous=None, period=PERIOD, number=BITS - 1):
     """The master's Vo at the decision: Va through its quad into C for one period, then held.
 
     States: vX (the quad's virtual ground) and the op-amp's two. The auto-zero capacitor sits
     between X and the op-amp input, which carries the op-amp's input capacitance, so the op-amp
-    sees a share of vX. C dvO/dt is taken out of the X node by substitution.
+    sees a share of vX. C dvO/dt is taken out of the X node by substitution. Va is scaled by the
+    ramp and the window measured on the master's transistors (ramp_and_window). The decision
+    follows the integrate cycle's end by the same time whatever the period.
     """
-    g = quad_current(conductance(p, code, WIDTH_G, error), p.va, p.square, p.cubic) / p.va
+    g = quad_current(conductance(p, code, WIDTH_G, error, master_tap(p, code, previous, number)), p.va,
+                     p.square, p.cubic) / p.va
     r = load_ratio(p, code)
     c = p.capacitance
     c_az = AUTO_ZERO_CAP * p.capacitance / 20e-12
@@ -324,33 +367,51 @@ def master_output(p, code, error=0.0):
     m[1:, 0] = b * share
     m[1:, 1:] = a
     drive = np.array([g / c_x, 0.0, 0.0, 0.0])
-    x = _step(m, drive, np.zeros(4), p.va, PERIOD)
+    x = _step(m, drive, np.zeros(4), p.va * p.ramp * p.window, period)
     x = _step(m, drive, x, 0.0, DECISION_TIME - PERIOD)
     return float(out @ x[1:])
 
 
-def decision(p, code, master_error=0.0, offset=0.0):
+def decision(p, code, master_error=0.0, offset=0.0, previous=None, number=BITS - 1):
     """The comparator's bit: True when Vo passes Vb, which clears the trial bit."""
-    return master_output(p, code, master_error) > p.vb + offset
+    return master_output(p, code, master_error, previous, number=number) > p.vb + offset
 
 
 def search(decide):
-    """The six-step successive approximation of the logic: keep a bit while Vo stays below Vb."""
+    """The six-step successive approximation of the logic: keep a bit while Vo stays below Vb.
+
+    decide takes the trial code, the code that the master's lines held before it (for the first
+    trial its own code, held through the wake) and the trial's number from 0.
+    """
     code = 0
-    for bit in reversed(range(BITS)):
+    previous = 1 << BITS - 1
+    for number, bit in enumerate(reversed(range(BITS))):
         trial = code | 1 << bit
-        if not decide(trial):
+        if not decide(trial, previous, number):
             code = trial
+        previous = trial
     return code
 
 
 def trim(p, master_error=0.0, offset=0.0):
-    return search(lambda code: decision(p, code, master_error, offset))
+    return search(lambda code, previous, number: decision(p, code, master_error, offset, previous, number))
 
 
 def decision_table(p):
-    """The comparator's bit at each of the 64 master codes."""
-    return [decision(p, code) for code in range(CODES)]
+    """The comparator's bit at each of the 64 master codes, each reached from the code that the
+    search tries before it."""
+    return [decision(p, code, previous=search_previous(code), number=search_number(code)) for code in range(CODES)]
+
+
+def search_previous(code):
+    """The code that the search tries before it tries this one."""
+    low = code & -code
+    return code if low == 1 << BITS - 1 else code ^ low | low << 1
+
+
+def search_number(code):
+    """The number from 0 of the trial in which the search tries this code."""
+    return BITS - (code & -code).bit_length() if code else BITS - 1
 
 
 # distortion
@@ -506,5 +567,6 @@ def instance_corner(p, draw, resistors):
     """
     q = instance_taps(p, draw, resistors)
     offset = draw["comparator"] * COMPARATOR_OFFSET_SIGMA
-    code = search(lambda trial: decision(q, trial, master_error(q, draw, trial), offset))
+    code = search(lambda trial, previous, number: decision(q, trial, master_error(q, draw, trial), offset, previous,
+                                                           number))
     return code, corner_hz(q, code, filter_errors(q, draw, code))

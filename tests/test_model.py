@@ -22,7 +22,8 @@ def ideal(**changes):
         opamp_pole2_hz=1e17, opamp_pole3_hz=1e17, master_opamp_gain=1e9, master_opamp_unity_hz=1e15,
         master_opamp_zero_hz=1e18, master_opamp_pole2_hz=1e17, master_opamp_pole3_hz=1e17,
         opamp_input_cap=1e-21, nmos_mirror_gm_per_id=4.8, pmos_mirror_gm_per_id=14.0, capacitance=20e-12,
-        lead1=1e-6, lead2=1e-6, va=0.1, vb=0.127, taps=[0.066 * 1.02 ** k for k in range(64)],
+        lead1=1e-6, lead2=1e-6, va=0.1, vb=0.127, window=1.0, ramp=1.0,
+        taps=[0.066 * 1.02 ** k for k in range(64)], tap_kicks=[0.0] * 6, tap_residues=[0.0] * 6,
     )
     values.update(changes)
     return Parameters(**values)
@@ -146,12 +147,66 @@ def test_finite_op_amp_loses_ramp_by_r_g_over_c_wt():
 
 @pytest.mark.parametrize("threshold", range(64))
 def test_search_finds_every_threshold(threshold):
-    assert model.search(lambda code: code > threshold) == threshold
+    assert model.search(lambda code, previous, number: code > threshold) == threshold
 
 
 def test_search_ends_of_range():
-    assert model.search(lambda code: True) == 0
-    assert model.search(lambda code: False) == 63
+    assert model.search(lambda code, previous, number: True) == 0
+    assert model.search(lambda code, previous, number: False) == 63
+
+
+def test_search_passes_the_code_tried_before_and_the_trial_number():
+    tried = []
+    model.search(lambda code, previous, number: tried.append((code, previous, number)) or code > 37)
+    # the trials of the transistors' search at tt, the first after the wake on its own code
+    assert tried == [(32, 32, 0), (48, 32, 1), (40, 48, 2), (36, 40, 3), (38, 36, 4), (37, 38, 5)]
+
+
+@pytest.mark.parametrize("threshold", range(64))
+def test_code_tried_before_and_trial_number_are_those_of_every_search(threshold):
+    seen = {}
+    model.search(lambda code, previous, number: seen.setdefault(code, (previous, number)) is None or code > threshold)
+    assert all((model.search_previous(code), model.search_number(code)) == found for code, found in seen.items())
+
+
+def test_master_tap_takes_the_trial_kick_and_the_step_left():
+    p = ideal(tap_kicks=[0.0005, 0.0, -0.001, -0.002, 0.0, 0.0], tap_residues=[0.0, 0.0, 0.01, 0.02, 0.0, 0.0])
+    assert model.master_tap(p, 37, number=3) == pytest.approx(p.taps[37] * 0.998, rel=1e-12)
+    assert model.master_tap(p, 32, number=0) == pytest.approx(p.taps[32] * 1.0005, rel=1e-12)
+    assert model.master_tap(p, 37, previous=32, number=2) == pytest.approx(
+        p.taps[37] * 0.999 + 0.01 * (p.taps[32] - p.taps[37]), rel=1e-12)
+    p = ideal(tap_kicks=[0.0] * 5 + [-0.002])
+    # the master integrates as on a tap 0.2% lower
+    lowered = ideal(taps=[tap * (0.998 if code == 37 else 1) for code, tap in enumerate(ideal().taps)])
+    assert model.master_output(p, 37) == pytest.approx(model.master_output(lowered, 37), rel=1e-12)
+
+
+def test_ramp_and_window_scale_an_ideal_master():
+    p = ideal(ramp=1.004, window=1.003)
+    assert model.master_output(p, 37) / model.master_output(ideal(), 37) == pytest.approx(1.004 * 1.003, rel=1e-9)
+
+
+def test_ramp_and_window_from_two_trial_lengths():
+    p = ideal(master_opamp_gain=8000.0, master_opamp_unity_hz=23e6, master_opamp_zero_hz=3e6,
+              master_opamp_pole2_hz=3.5e6, master_opamp_pole3_hz=135e6)
+    ramp = 0.3e-3 * p.va * model.conductance(p, 37) / p.capacitance
+    # the master's Vo of a model with ramp 0.997 and a window of 3 ns more than the model's own
+    bare_long = model.master_output(p, 37)
+    bare_short = model.master_output(p, 37, period=0.5e-6)
+    model_ramp = (bare_long - bare_short) / 0.5e-6
+    model_tau = bare_long / model_ramp - 1e-6
+    long_vo = 0.997 * model_ramp * (1e-6 + model_tau + 3e-9)
+    short_vo = 0.997 * model_ramp * (0.5e-6 + model_tau + 3e-9)
+    assert model.ramp_and_window(p, long_vo, short_vo) == pytest.approx((0.997, 1.003), rel=1e-9)
+    assert ramp > 0
+    with pytest.raises(ModelError, match="does not rise"):
+        model.ramp_and_window(p, short_vo, long_vo)
+
+
+def test_ramp_and_window_of_an_ideal_master_are_one():
+    p = ideal()
+    long_vo, short_vo = model.master_output(p, 37), model.master_output(p, 37, period=0.5e-6)
+    assert model.ramp_and_window(p, long_vo, short_vo) == pytest.approx((1.0, 1.0), rel=1e-9)
 
 
 def test_trim_of_ideal_master_lands_on_half_step_threshold():
@@ -304,11 +359,37 @@ def block_runs(folder):
     write_opamp(folder / "model_opamp_master.txt", replace(AMP, gain=9000.0))
     write_admittances(folder / "model_admittance.txt")
     return {"va_v": 0.108, "vb_loaded_v": 0.1378, "vb_hold_v": 0.138, "rz1_ohm": 637.0, "rz2_ohm": 450.0,
-            "nmos_mirror_gm_per_id": 4.8, "pmos_mirror_gm_per_id": 14.0}
+            "nmos_mirror_gm_per_id": 4.8, "pmos_mirror_gm_per_id": 14.0,
+            "vo_long_v": 0.14, "vo_short_v": 0.07}
+
+
+KICKS = [0.0002, -0.003, -0.002, -0.001, -0.0005, 0.0]
+RESIDUES = [0.0, 0.005, 0.01, 0.02, 0.015, 0.01]
+
+
+def tap_searches():
+    """What the tap deck prints on its two searches, for the kicks and residues above."""
+    searches = []
+    for path in fit.TAP_PATHS:
+        values = {}
+        for number, code in enumerate(path):
+            previous = path[max(number - 1, 0)]
+            values[f"tap{number}_v"] = DV[code] * (1 + KICKS[number]) + RESIDUES[number] * (DV[previous] - DV[code])
+        searches.append(values)
+    return searches
 
 
 def test_taps_are_measured_from_vb(tmp_path):
     write_taps(tmp_path / "taps.txt")
+    assert fit.taps(tmp_path / "taps.txt") == pytest.approx(list(DV), abs=1e-12)
+
+
+def test_taps_of_a_sweep_leave_out_its_first_point(tmp_path):
+    # the sweep's first point still holds the taps of the operating point before it, 0.5% lower
+    values = np.concatenate([[VB], VB + DV])
+    first = np.concatenate([[VB], VB + DV * 0.995])
+    rows = [first] + [values] * 4
+    np.savetxt(tmp_path / "taps.txt", np.array([[x for value in row for x in (0.0, value)] for row in rows]))
     assert fit.taps(tmp_path / "taps.txt") == pytest.approx(list(DV), abs=1e-12)
 
 
@@ -375,7 +456,7 @@ def test_admittances_with_a_vector_missing_fail(tmp_path):
 
 def test_parameters_of_a_whole_block_run(tmp_path):
     printed = block_runs(tmp_path)
-    p = fit.parameters(tmp_path, printed, "tt")
+    p = fit.parameters(tmp_path, printed, "tt", *tap_searches())
     assert p.taps == pytest.approx(list(DV), abs=1e-12)
     assert p.ucox == pytest.approx(U0, rel=1e-6)
     assert p.ucox_slope == pytest.approx(MOBILITY_SLOPE, rel=1e-5)
@@ -391,15 +472,45 @@ def test_parameters_of_a_whole_block_run(tmp_path):
     assert p.master_opamp_gain == pytest.approx(9000, rel=1e-3)
     assert (p.lead1, p.lead2, p.va, p.vb) == (637.0, 450.0, 0.108, 0.138)
     assert (p.nmos_mirror_gm_per_id, p.pmos_mirror_gm_per_id) == (4.8, 14.0)
+    assert p.tap_kicks == pytest.approx(KICKS, rel=1e-6, abs=1e-12)
+    assert p.tap_residues == pytest.approx(RESIDUES, rel=1e-6, abs=1e-12)
+    # Vo doubles with the integrate time, so the master's window is nil, and the ramp is the
+    # master's 0.14 V over the model's
+    bare = replace(p, ramp=1.0, window=1.0, tap_kicks=[0.0] * 6, tap_residues=[0.0] * 6)
+    long_vo, short_vo = model.master_output(bare, 37), model.master_output(bare, 37, period=0.5e-6)
+    slope = (long_vo - short_vo) / 0.5e-6
+    assert p.ramp == pytest.approx(0.07 / (long_vo - short_vo), rel=1e-9)
+    assert p.window == pytest.approx(1 - (long_vo / slope - 1e-6) / 1e-6, rel=1e-9)
 
 
 @pytest.mark.parametrize("name", ["va_v", "vb_hold_v", "rz1_ohm", "rz2_ohm", "nmos_mirror_gm_per_id",
-                                  "pmos_mirror_gm_per_id"])
+                                  "pmos_mirror_gm_per_id", "vo_long_v", "vo_short_v"])
 def test_parameters_without_a_printed_figure_fail(tmp_path, name):
     printed = block_runs(tmp_path)
     del printed[name]
     with pytest.raises(ModelError, match=name):
-        fit.parameters(tmp_path, printed, "tt")
+        fit.parameters(tmp_path, printed, "tt", *tap_searches())
+
+
+@pytest.mark.parametrize("name", ["tap0_v", "tap3_v", "tap5_v"])
+def test_parameters_without_a_tap_trial_fail(tmp_path, name):
+    printed = block_runs(tmp_path)
+    up, down = tap_searches()
+    del down[name]
+    with pytest.raises(ModelError, match=f"down search printed no {name}"):
+        fit.parameters(tmp_path, printed, "tt", up, down)
+
+
+def test_tap_searches_step_opposite_ways_in_every_trial():
+    up, down = fit.TAP_PATHS
+    for number in range(1, 6):
+        assert (up[number] - up[number - 1]) == -(down[number] - down[number - 1]) == pytest.approx(
+            (1 if up[number] > up[number - 1] else -1) * 2 ** (5 - number))
+    # each is a path that the logic's search can take
+    for path in (up, down):
+        tried = []
+        model.search(lambda code, previous, number: tried.append(code) or number < 5 and path[number + 1] < code)
+        assert tried == path
 
 
 @pytest.mark.parametrize("name", ["model_taps.txt", "model_quad_in.txt", "model_quad_out.txt", "model_opamp.txt",
@@ -408,7 +519,7 @@ def test_parameters_without_a_block_run_fail(tmp_path, name):
     printed = block_runs(tmp_path)
     (tmp_path / name).unlink()
     with pytest.raises(ModelError, match=name):
-        fit.parameters(tmp_path, printed, "tt")
+        fit.parameters(tmp_path, printed, "tt", *tap_searches())
 
 
 # mismatch

@@ -39,7 +39,7 @@ def build(params_path, accept_non_monotonic=False):
         raise TableError(f"{params_path}: the model gave no table of {model.CODES} bits")
 
     # The bench replays the table through the logic, so the model's own search must agree with it.
-    searched = model.search(lambda code: table[code])
+    searched = model.search(lambda code, previous, number: table[code])
     if searched != trimmed:
         raise TableError(f"{params_path}: the search over the table finds {searched}, the model trims to {trimmed}")
 

@@ -124,7 +124,8 @@ pins, and then sweep the filter in a second deck with that code on the core's co
 The Python model (model/pontune.py, described in doc/model.rst) predicts the trimmed code and
 corner at a corner from short block runs at that corner: the quads' conductance and residual
 third-order term, the op-amp's gain under the filter's and under the master's load, the string's
-taps, the ladder's taps, the capacitors and the lead resistors. The model bench runs it in CI
+taps, the ladder's taps, the capacitors and the lead resistors, the master's control voltage in
+each trial of a search and the master's integration window. The model bench runs it in CI
 beside a trim search on the transistors (the calibration side of the core with the logic, then
 the filter's ac at the code found) and prints model.code_difference, which model_code holds to
 0, and model.trim_error_pct, which model_agreement holds to 2%. `make model` records what is too long for CI in doc/model/records.rst: THD against output
