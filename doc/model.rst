@@ -241,7 +241,7 @@ tests/test_model.py checks each equation against a value worked out by hand or b
 independent route (the op-amp's state form against its transfer function, THD against a
 first-order perturbation of the quad law), and each fit on synthetic block runs with known
 answers, where a missing or garbled file must raise the model's ModelError or the measurement's
-MeasureError. To check that the tests would see a slip, each of the 30 one-line slips below was
+MeasureError. To check that the tests would see a slip, each of the 38 one-line slips below was
 applied to a scratch copy of the model, and the tests were run. Every slip fails at least one
 test (first failing test named).
 
@@ -278,6 +278,14 @@ two capacitor units for four                   fit        parameters_of_a_whole_
 terminal capacitance not shared by the quads   fit        admittances_give_the_capacitances
 mid-band gain read at 2 MHz                    fit        opamp_fit_recovers_gain_zero_and_poles
 op-amp poles taken in either order             fit        opamp_fit_recovers_gain_zero_and_poles
+residue's step taken the other way             pontune    master_tap_takes_the_trial_kick_and_the_step_left
+kick of the trial before                       pontune    master_tap_takes_the_trial_kick_and_the_step_left
+window dropped from the master                 pontune    ramp_and_window_scale_an_ideal_master
+window's sign                                  pontune    ramp_and_window_from_two_trial_lengths
+first trial's previous code 0                  pontune    search_passes_the_code_tried_before_and_the_trial_number
+Vb under the quad's load                       fit        parameters_of_a_whole_block_run
+taps from the sweep's first point              fit        taps_of_a_sweep_leave_out_its_first_point
+transistors' Vo at the strobe                  search     decision_takes_vo_and_vb_after_the_storage
 =============================================  =========  ================================================
 
 Note that pytest.approx adds an absolute tolerance of 1e-12 by default, which swallows any

@@ -9,7 +9,7 @@ waveforms, and three effects turned up that the model did not have.
 **The master's dV is not the tap's.** As RST falls, the charge of the 80 um auto-zero switches
 takes the virtual ground's common mode down by about 40 mV for a few ns (tt). The quad's gates on
 VC1M and VB follow it, VC1M - VB falls by 11% for about 0.1 us, and selector M and the string
-take it back. Averaged over the integrate cycle the master's dV is 0.23% under the tap at tt.
+take it back. Averaged over the integrate cycle the master's dV is 0.28% under the DC tap at tt.
 Selector M also leaves about 1% of the last code step on VC1M, so a trial after a step up sees
 less and one after a step down more. The first trial, on the filter's tap, loses almost nothing,
 since the filter's 41 pF of quad gates sit on it through selector F.
