@@ -388,8 +388,12 @@ table.
      - model_agreement (2%) could not see a model one code high, since one code is 1.92 to
        1.95%.
      - medium
-     - Own row model_code on model.code_difference, 0 at every corner.
-     - Model bench; see the README's table.
+     - Own row model_code on model.code_difference, 0 at every corner. The model's master now
+       takes Vb where the comparator reads it, the dip and the left-over step of its control
+       voltage in each trial, its integration window and the taps at DC, each from a block run
+       (design notes on Vb under load and on the master's tap and window).
+     - Model bench: code difference 0 at tt, slow_cold and fast_hot, the last three trials'
+       margins within 0.06% of Vb of the transistors' (0.2% before, and -1 code at tt).
    * - V7
      - The model's yield centred 0.7 to 1.3% under the transistor samples it was set beside, and
        its mismatch figures looked low against the kit's files.
