@@ -136,19 +136,40 @@ def corner_khz(code, name, temperature=None, vdd=None, printed=None):
     return measure.corner_hz(frequency, gain) / 1e3
 
 
-def nearest_code(target_khz=200.0):
-    """The code whose corner lies nearest the target, by bisection on the rising code map (7 sweeps)."""
-    low, high = 0, 63
+CODE_STEP = 1.02
+LAST_CODE = 63
+
+
+def nearest_search(corner_of, target_khz=200.0, start=32):
+    """The code whose corner lies nearest the target, on a code map that rises by about CODE_STEP a
+    code: one sweep at start, a guess from that step, then a walk to the two codes around the
+    target. Returns the code, its corner and every corner swept."""
     corners = {}
-    while high - low > 1:
-        middle = (low + high) // 2
-        corners[middle] = corner_khz(middle, f"search_{middle}")
-        if corners[middle] < target_khz:
-            low = middle
-        else:
-            high = middle
-    for end in (low, high):
-        if end not in corners:
-            corners[end] = corner_khz(end, f"search_{end}")
-    code = min((low, high), key=lambda one: abs(corners[one] - target_khz))
-    return code, corners[code]
+
+    def at(code):
+        if code not in corners:
+            corners[code] = corner_of(code)
+            if not math.isfinite(corners[code]) or corners[code] <= 0:
+                raise BenchError(f"code {code} gave a corner of {corners[code]}")
+        return corners[code]
+
+    guess = start + round(math.log(target_khz / at(start)) / math.log(CODE_STEP))
+    code = min(LAST_CODE, max(0, guess))
+    if at(code) < target_khz:
+        while code < LAST_CODE and at(code) < target_khz:
+            code += 1
+        low, high = max(code - 1, 0), code
+    else:
+        while code > 0 and at(code) >= target_khz:
+            code -= 1
+        low, high = code, min(code + 1, LAST_CODE)
+    if at(low) > at(high):
+        raise BenchError(f"the corner falls from code {low} to code {high}")
+    code = min((low, high), key=lambda one: abs(at(one) - target_khz))
+    return code, corners[code], corners
+
+
+def nearest_code(target_khz=200.0):
+    """The code whose corner lies nearest the target, from ac sweeps of the filter (three or four)."""
+    code, corner, _ = nearest_search(lambda one: corner_khz(one, f"search_{one}"), target_khz)
+    return code, corner

@@ -1,0 +1,46 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import deck  # noqa: E402
+from benches.deck import BenchError  # noqa: E402
+
+
+def code_map(at_zero, step=1.02):
+    return lambda code: at_zero * step ** code
+
+
+@pytest.mark.parametrize("at_zero, expected", [(100.0, 35), (90.0, 40), (150.0, 15), (60.0, 61)])
+def test_nearest_search_finds_the_nearest_code(at_zero, expected):
+    corner_of = code_map(at_zero)
+    code, corner, swept = deck.nearest_search(corner_of)
+    assert code == expected
+    assert corner == pytest.approx(corner_of(expected))
+    best = min(range(64), key=lambda one: abs(corner_of(one) - 200.0))
+    assert code == best
+    # a start, a guess and its neighbour, and the two around the target are always swept
+    assert code - 1 in swept or code + 1 in swept
+    assert len(swept) <= 5
+
+
+def test_nearest_search_walks_when_the_step_is_not_two_percent():
+    corner_of = code_map(150.0, step=1.01)
+    code, _, swept = deck.nearest_search(corner_of)
+    assert code == min(range(64), key=lambda one: abs(corner_of(one) - 200.0))
+    assert len(swept) > 3
+
+
+@pytest.mark.parametrize("at_zero, expected", [(250.0, 0), (30.0, 63)])
+def test_nearest_search_stops_at_the_ends(at_zero, expected):
+    assert deck.nearest_search(code_map(at_zero))[0] == expected
+
+
+def test_nearest_search_refuses_a_falling_or_broken_map():
+    with pytest.raises(BenchError):
+        deck.nearest_search(lambda code: 400.0 / 1.02 ** code)
+    with pytest.raises(BenchError):
+        deck.nearest_search(lambda code: float("nan"))
