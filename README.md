@@ -102,7 +102,7 @@ The comparator draws current only while its strobe is high. For the first 130 ns
 offset of its preamplifier on 2 pF plates that sit on the Vb taps, then the plates move to the
 master output and the latch fires 45 ns later. The decision is valid 155 to 245 ns after the
 strobe rises, and the input-referred offset has a sigma of 0.18 mV over 30 samples at tt
-(benches/blocks/strongarm_offset.sp, schematic), about 0.14% of Vb.
+(benches/blocks/strongarm_offset.sp, schematic), about 0.29% of Vb since Va is kept near 60 mV.
 
 | phase | cycles |
 |---|---|
@@ -123,8 +123,8 @@ pins, and then sweep the filter in a second deck with that code on the core's co
 ## Model and logic flow
 
 The Python model (model/pontune.py, described in doc/model.rst) predicts the trimmed code and
-corner at a corner from short block runs at that corner: the quads' conductance and residual
-third-order term, the op-amp's gain under the filter's and under the master's load, the string's
+corner at a corner from short block runs at that corner: the quads' conductance and their law
+G v (1 + a2 |v| + a3 v^2), the op-amp's gain under the filter's and under the master's load, the string's
 taps, the ladder's taps, the capacitors and the lead resistors, the master's control voltage in
 each trial of a search and the master's integration window. The model bench runs it in CI
 beside a trim search on the transistors (the calibration side of the core with the logic, then
@@ -197,7 +197,7 @@ is signed off. A run that ends SIGNOFF OPEN has every failure on the list in sig
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | benches/ | the sign-off benches (ngspice decks and the scripts that run them), block benches in benches/blocks/ |
 | model/ | the Python model of the filter, master and search (pontune.py), its fit to the block runs (fit.py), its parameters at each corner (params/), and the measurement code used by the benches |
-| tools/ | generators of the tap string, the selector tree and the logic bench's tables, the model's records, the table writer and the datasheet writer |
+| tools/ | generators of the tap string, the ladder, the selector tree and the logic bench's tables, the model's records, the area estimate, the table writer and the datasheet writer |
 | flow/ | the stock OpenROAD flow of the calibration logic: its script, configuration and constraints |
 | signoff/ | the configurations of the whole circuit (pontune.toml) and of the drawn core (integrator1.toml), the copied limits and the pending list |
 | tests/ | pytest cases, and the planted faults in tests/faults/ |
