@@ -367,15 +367,17 @@ table.
        sits near VDD; the sleep clamps then take the outputs down (design note on the master's
        dead state).
      - Own row master_start (from .ic at VDD on outputs and inputs): never recovered in 10 us
-       before; 1.49, 1.40 and 1.70 us after, against the 3 us of the wake phase.
+       before; 1.50, 1.40 and 1.70 us after (whole run of commit 37ac7e0), against the 3 us of
+       the wake phase.
    * - V4
      - One res_high_po unit carried the whole ladder current, 2.8 to 4.3 mA, over the kit's
        500 uA per um and far over its preferred 100 uA per um; no row measured the current.
      - medium
      - Top resistor as ten banks of ten units, the same resistance (design note on the ladder's
        top resistor).
-     - Reported row idd_busy: 4,253, 3,188 and 5,555 uA while BUSY, against 612, 418 and 933 uA
-       in normal operation; about 60 uA per um of width in each unit at tt.
+     - Reported row idd_busy (whole run of commit 37ac7e0): 4,332, 3,251 and 5,652 uA while
+       BUSY, against 612, 418 and 933 uA in normal operation; about 65 uA per um of width in each
+       top unit at tt.
    * - V5
      - CI took 31 min 49 s, and the modes add benches.
      - medium
@@ -383,7 +385,9 @@ table.
        each trial margin by under 10 uV; the 20 ns step limit stays (design note on the
        calibration transient's time).
      - One tt cal run: 6 min 44 s before, 4 min 4 s after, same code and trial margins within
-       0.007% of Vb. Whole CI time in the README.
+       0.007% of Vb. With the code search of the thd, noise and supply benches cut from seven or
+       eight sweeps to three or four, .ci/run in a fresh clone of commit 37ac7e0 took 19 min 20 s
+       on 8 cores (pontune 1,111 s: rows 639 s, faults 471 s).
    * - V6
      - model_agreement (2%) could not see a model one code high, since one code is 1.92 to
        1.95%.

@@ -212,27 +212,24 @@ The trimmed corner's spread is set by where the search's threshold falls between
 apart, more than by the error between master and filter. The first yield run drew only the
 quads, capacitors and comparator, and every instance landed on the nominal code (note 40 in the
 design notes). I_S and the tap string are common to master and filter, and with those drawn,
-200 instances a corner (seed 2026, parameters of the model bench on the commit that added the quads' |v| term) give:
+the 200 instances a corner of ``make model`` (doc/model/records.rst, seed 2026) spread with a
+sigma of 0.72% at tt, 0.73% at slow_cold and 0.60% at fast_hot, all within 194 to 206 kHz.
 
-=========  ==========  ==========  ==========  ==========  ======
-corner     mean kHz    sigma %     least kHz   most kHz    codes
-=========  ==========  ==========  ==========  ==========  ======
-tt         201.24      0.614       198.38      204.07      36-39
-slow_cold  199.81      0.673       195.97      203.29      31-35
-fast_hot   202.67      0.537       199.70      205.18      43-45
-=========  ==========  ==========  ==========  ==========  ======
+The datasheet sets them beside the five transistor mismatch samples a corner of the whole run it
+names. In the run of commit 37ac7e0 (cal bench, schematic with integrator 1 extracted) the
+model's mean lies 0.50% above the samples' mean at tt, 0.53% above at slow_cold and 0.08% below
+at fast_hot, while the samples' own mean lies within 0.32% of the transistors' corner without
+mismatch. An earlier run (commit 3273066) had the model 0.7 to 1.3% below. Sample N takes seed N
+at every corner (``.option seed`` in each sample's header), so the five samples are five draws,
+and their mean has a standard error of about 0.3%. We state the offset and do not correct for it.
 
-Against the five transistor mismatch samples a corner listed in the records, the model's mean
-is 0.98% low at tt, 0.77% low at slow_cold and 0.12% high at fast_hot. The model's nominal
-corner accounts for 0.22% at tt and almost none elsewhere. The rest is the samples' own mean,
-which sits 0.78% (tt), 0.79% (slow_cold) and -0.33% (fast_hot) from the transistors' corner
-without mismatch. Every draw of the model has zero mean, so no drawn part can move the mean, and
-nothing in the circuit is known to move it either. Note that sample N takes seed N at every
-corner (``.option seed`` in each sample's header), and the five order nearly alike at the three
-corners (sample 5 highest at each), so they are five draws and not fifteen. Five draws have a
-standard error of about 0.27%, so the offset at tt and slow_cold is about three of those. We
-state it as an open offset and do not correct for it. Moving the model's instances up by it
-takes 2 of the 200 tt instances above 206 kHz, and none at slow_cold or fast_hot.
+The samples spread wider than the instances, and that we do not explain. At fast_hot two of the
+five lie above all 200 instances and one below all but one, and at tt and slow_cold sample 2
+lies under 99% of the instances. The samples spread from 196.04 to 203.74 kHz over the three
+corners. The model does not draw the master op-amp's offset left after auto-zero or the ladder's
+resistors, and both grew against Vb when Va was halved (design note on the trim threshold's
+attempts); the comparator's 0.18 mV offset is drawn. A yield figure from the model is therefore
+optimistic until those parts are drawn, and the trim_mismatch row of the whole run is the check.
 
 Tests
 -----

@@ -26,38 +26,57 @@ SystemVerilog, and the code it finds sets the control voltage VC1 of every quad 
 ## Results
 
 <!-- results table: written by tools/tables.py from the last whole signoff run -->
-From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 10:38 UTC on commit a18ba59, verdict SIGNOFF PASS. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 16:12 UTC on commit 37ac7e0, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
-| trim_typical | at least 194, at most 206 | 201.63 | kHz | tt | 201.63 | 201.63 | met on the schematic |
-| trim | at least 194, at most 206 | 203.11 | kHz | fast_hot | 199.77 | 203.11 | met on the schematic |
-| trim_mismatch | at least 194, at most 206 | 204.01 | kHz | fast_hot sample 4 | 200.16 | 204.01 | met on the schematic |
+| trim_typical | at least 194, at most 206 | 198.44 | kHz | tt | 198.44 | 198.44 | met on the schematic |
+| trim | at least 194, at most 206 | 198.44 | kHz | tt | 198.44 | 201.52 | met on the schematic |
+| trim_mismatch | at least 194, at most 206 | 196.04 | kHz | slow_cold sample 2 | 196.04 | 203.74 | met on the schematic |
 | cal_cycles | at most 32 | 30 | cycles | tt | 30 | 30 | met on the schematic |
-| untrimmed | no limit | 183.12 | kHz | tt | 161.59 | 195.97 | measured on the schematic (stretch) |
-| drift_hot | no limit | -13.904 | % | tt | -25.172 | 0 | measured on the schematic (stretch) |
-| range_low | at most 190 | 105.02 | kHz | slow_cold | 86.966 | 105.02 | met on the schematic |
-| range_high | at least 210 | 289.94 | kHz | fast_hot | 289.94 | 352.58 | met on the schematic |
-| thd | at most -54 | -59.88 | dB | fast_hot | -60.65 | -59.88 | met on the schematic |
-| thd_stretch | at most -62 | -60.65 | dB | tt | -60.65 | -60.65 | missed on the schematic (stretch) |
-| noise | at most 150 | 127.15 | uVrms | fast_hot temp=125 | 107.81 | 127.15 | met on the schematic |
-| noise_stretch | at most 100 | 127.15 | uVrms | fast_hot temp=125 | 107.81 | 127.15 | missed on the schematic (stretch) |
-| pm_differential | at least 55 | 62.2 | deg | fast_hot | 62.2 | 84.6 | met on the schematic |
-| pm_common | at least 50 | 68.03 | deg | fast_hot | 68.03 | 74.74 | met on the schematic |
-| startup | at most 10 | 2.042 | us | slow_cold | 0.437 | 2.042 | met on the schematic |
-| idd | at most 700 | 594.72 | uA | tt | 594.72 | 594.72 | met on the schematic |
-| model_agreement | at most 2 | 0.727 | % | fast_hot | 0.351 | 0.727 | met on the schematic |
+| untrimmed | no limit | 183.74 | kHz | tt | 157.23 | 206.48 | measured on the schematic (stretch) |
+| drift_hot | no limit | -14.499 | % | tt | -27.378 | 0 | measured on the schematic (stretch) |
+| range_low | at most 190 | 110.85 | kHz | slow_cold | 84.549 | 110.85 | met on the schematic |
+| range_high | at least 210 | 282.51 | kHz | fast_hot | 282.51 | 370.26 | met on the schematic |
+| thd | at most -54 | -59.57 | dB | fast_hot | -60.47 | -59.57 | met on the schematic |
+| thd_stretch | at most -62 | -60.47 | dB | tt | -60.47 | -60.47 | missed on the schematic (stretch) |
+| noise | at most 150 | 125.27 | uVrms | fast_hot temp=125 | 109.64 | 125.27 | met on the schematic |
+| noise_stretch | at most 100 | 125.27 | uVrms | fast_hot temp=125 | 109.64 | 125.27 | missed on the schematic (stretch) |
+| pm_differential | at least 55 | 63.08 | deg | fast_hot | 63.08 | 91.79 | met on the schematic |
+| pm_common | at least 50 | 61.48 | deg | fast_hot | 61.48 | 69.49 | met on the schematic |
+| startup | at most 10 | 6.139 | us | slow_cold | 0 | 6.139 | met on the schematic |
+| idd | at most 700 | 611.77 | uA | tt | 611.77 | 611.77 | met on the schematic |
+| model_agreement | at most 2 | 0.114 | % | tt | 0.06 | 0.114 | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | flow_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | flow_setup_slack | at least 0 | 2.3322 | ns | tt | 2.3322 | 2.3322 | met |
 | flow_hold_slack | at least 0 | 0.1644 | ns | tt | 0.1644 | 0.1644 | met |
-| string_headroom_hot | at least 0 | 61.209 | mV | slow_cold temp=125 | 61.209 | 61.209 | met on the schematic |
-| thd_drive | at least 396, at most 404 | 399.52 | mVpp | tt | 399.52 | 399.6 | met on the schematic |
+| trim_third | at least 194, at most 206 |  | kHz |  |  |  | not measured (pending) |
+| trim_low | at least 97, at most 103 |  | kHz |  |  |  | not measured (pending) |
+| trim_low_third | at least 97, at most 103 |  | kHz |  |  |  | not measured (pending) |
+| trim_third_mismatch | at least 194, at most 206 |  | kHz |  |  |  | not measured (pending) |
+| trim_low_mismatch | at least 97, at most 103 |  | kHz |  |  |  | not measured (pending) |
+| trim_low_third_mismatch | at least 97, at most 103 |  | kHz |  |  |  | not measured (pending) |
+| atten_third | at least 40 |  | dB |  |  |  | not measured (pending) |
+| thd_third | at most -54 |  | dB |  |  |  | not measured (pending) |
+| noise_third | at most 150 |  | uVrms |  |  |  | not measured (pending) |
+| mode_settle | at most 20 |  | us |  |  |  | not measured (pending) |
+| idd_modes | at most 700 |  | uA |  |  |  | not measured (pending) |
+| string_headroom_hot | at least 0 | 14.537 | mV | slow_cold temp=125 | 14.537 | 14.537 | met on the schematic |
+| thd_drive | at least 396, at most 404 | 399.52 | mVpp | tt | 399.52 | 399.63 | met on the schematic |
 | recal_repeat | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| thd_input_cm | at most -54 | -55.3 | dB | slow_cold input_cm_offset=-0.05 | -60.54 | -55.3 | met on the schematic |
+| thd_input_cm | at most -54 | -55.56 | dB | slow_cold input_cm_offset=-0.05 | -60.99 | -55.56 | met on the schematic |
+| trim_threshold | at least 201, at most 203 | 201.31 | kHz | slow_cold | 201.31 | 202.47 | met on the schematic |
+| idd_busy | no limit | 4331.7 | uA | tt | 3251 | 5651.8 | measured on the schematic (stretch) |
+| code_settle_full_scale | no limit | 9.512 | us | tt | 8.572 | 10.892 | measured on the schematic (stretch) |
+| code_settle_one_code | no limit | 2.292 | us | tt | 2.092 | 2.592 | measured on the schematic (stretch) |
+| code_delay | no limit | 2.4 | ns | tt | 2.4 | 2.4 | measured on the schematic (stretch) |
+| model_code | at least 0, at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| supply_shift | at least -0.5, at most 0.5 | 0.2984 | % | slow_cold | -0.2106 | 0.2984 | met on the schematic |
+| master_start | at most 3 | 1.7003 | us | fast_hot | 1.4014 | 1.7003 | met on the schematic |
 
-From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-25 10:38 UTC on commit a18ba59, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-25 15:53 UTC on commit 37ac7e0, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +87,8 @@ From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-25 10:3
 
 Calibration runs after the release of RST_N and on each rising edge of RECAL seen while idle.
 The logic wakes the master, the comparator and the reference ladder, then finds the 6-bit
-code from the MSB down. In each trial the master integrates Va through its quad for exactly one
+code from the MSB down. While BUSY is high the supply current rises from 612 to 4,332 uA at tt
+(row idd_busy of the run in the table above), and the ladder takes almost all of the 3.7 mA. In each trial the master integrates Va through its quad for exactly one
 clock period, and the StrongARM compares the result with Vb on the falling edge of the hold
 cycle. The bit is cleared when Vo > Vb, since G/C is then too high.
 
