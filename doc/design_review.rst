@@ -435,4 +435,5 @@ table.
      - low
      - The start-up bench probes I_S and IBF1 to IBF4 with 0 V sources in its own copy of the
        core (design note on the start-up bench's currents).
-     - startup.settle_us 0.54, 5.49 and 0 us.
+     - startup.settle_us 2.55, 6.14 and 0 us in the whole run of commit 37ac7e0, the tap
+       difference last at tt and slow_cold (I_S 0.35 and 5.24 us).
