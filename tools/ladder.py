@@ -63,6 +63,9 @@ def main():
         "ad=84.1 as=84.1 pd=580.58 ps=580.58 $ about 50 ohm at ss, 1.62 V, -40 C; standard VT and 0.5 um long, so the open switch leaks nA where an lvt one leaks 35 uA",
         "",
         f"* top, {TOP_SIDE} banks of {TOP_SIDE} units, the resistance of one unit",
+        "* One unit would carry the whole ladder current, up to 4.5 mA. Each now carries a tenth, under",
+        "* the 100 uA per um of width that the device details of the SKY130 PDK prefer for P+ poly",
+        "* precision resistors (operating ranges; models valid to 500 uA per um).",
     ]
     nodes = ["top"] + [f"t{s}" for s in range(1, TOP_SIDE)] + ["VBP"]
     for s in range(TOP_SIDE):
