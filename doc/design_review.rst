@@ -386,8 +386,9 @@ table.
        calibration transient's time).
      - One tt cal run: 6 min 44 s before, 4 min 4 s after, same code and trial margins within
        0.007% of Vb. With the code search of the thd, noise and supply benches cut from seven or
-       eight sweeps to three or four, .ci/run in a fresh clone of commit 37ac7e0 took 19 min 20 s
-       on 8 cores (pontune 1,111 s: rows 639 s, faults 471 s).
+       eight sweeps to three or four, .ci/run in a fresh clone took 19 min 20 s on 8 cores at
+       commit 37ac7e0 (pontune 1,111 s: rows 639 s, faults 471 s) and 21 min 23 s at commit
+       2b2c36e (pontune 1,238 s: rows 728 s, faults 509 s), against 31 min 49 s before.
    * - V6
      - model_agreement (2%) could not see a model one code high, since one code is 1.92 to
        1.95%.
