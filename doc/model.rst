@@ -153,7 +153,7 @@ Agreement
 ---------
 
 The model bench at each corner through ``signoff sim`` (schematic, integrator 1 extracted), with
-the master's tap and window of the section above (runs /tmp/runs/model2/n_*), gives:
+the master's tap and window of the section above (runs outside CI, not kept), gives:
 
 =========  ==========  ===========  ===============  ================  ==============
 corner     model code  transistor   model corner     transistor        trim error

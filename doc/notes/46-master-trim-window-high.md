@@ -1,6 +1,6 @@
 # Master trimmed the filter high, most of all at fast_hot
 
-**What failed.** The trial margins of the last whole cal run put the search's threshold at 204.0 kHz at tt, 205.0 kHz at fast_hot and 202.1 kHz at slow_cold, against 202.0 kHz from the design equation. master_error.py tracked the same spread from the master's side (tracked corner 202.9, 204.0 and 201.3 kHz). Three parts of the master differed from integrator 2, which it stands for, and each was measured in the trial of master_error.py with one part changed (schematic, /tmp/runs/master/trials):
+**What failed.** The trial margins of the last whole cal run put the search's threshold at 204.0 kHz at tt, 205.0 kHz at fast_hot and 202.1 kHz at slow_cold, against 202.0 kHz from the design equation. master_error.py tracked the same spread from the master's side (tracked corner 202.9, 204.0 and 201.3 kHz). Three parts of the master differed from integrator 2, which it stands for, and each was measured in the trial of master_error.py with one part changed (schematic, runs outside CI, not kept):
 
 | change to the master | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -28,8 +28,10 @@ The offset capacitors sit in series with the op-amp inputs, so the op-amp's inpu
 
 The spread of the tracked corner over the three corners fell from 2.7 kHz to 1.0 kHz. The replica's gates on VC1 move the trial's tap by 1.5 mV at tt instead of 0.9 mV (tap_disturbed_mv), which is where the larger ladder share comes from.
 
-One cal run at tt after the fix (schematic, /tmp/runs/master/cal_tt) found code 37 at 201.6 kHz. Its last two trials had Vo 1.11% under Vb at code 37 and 0.64% over at code 38, which puts the threshold at 203.9 kHz, against 204.0 kHz before. That is 0.3 kHz less of a move than tracked_khz gives. The cal bench was not run at slow_cold or fast_hot; from the tracked corner's moves they would sit near 203.3 and 204.4 kHz. The model bench at tt agrees with the transistors within 0.54% (model_agreement) after its master op-amp block took the replica load and its auto-zero capacitor became 40 pF.
+One cal run at tt after the fix (schematic, runs outside CI, not kept) found code 37 at 201.6 kHz. Its last two trials had Vo 1.11% under Vb at code 37 and 0.64% over at code 38, which puts the threshold at 203.9 kHz, against 204.0 kHz before. That is 0.3 kHz less of a move than tracked_khz gives. The cal bench was not run at slow_cold or fast_hot; from the tracked corner's moves they would sit near 203.3 and 204.4 kHz. The model bench at tt agrees with the transistors within 0.54% (model_agreement) after its master op-amp block took the replica load and its auto-zero capacitor became 40 pF.
 
 What is left is common to the corners: the master's quad reads G 0.5 to 0.8% low at Va. The drop grows about linearly with the input (tt: -0.12, -0.27, -0.59 and -0.94% at 25, 50, 100 and 150 mV differential), so it scales with Va and cannot be taken out inside the master, which must keep integrator 2's quad. A smaller Va from the ladder, with Vb scaled with it, would shrink it in proportion.
 
 Most of the drop belongs to each device instance rather than to the channel. Splitting each quad device into n series pieces of the same total length gives -0.59%, -0.36% and -0.23% at 100 mV for n = 2, 4 and 8 (master_error.py's conductance at tt, schematic), close to -0.11% - 1.0%/n. A drop linear in |Va| cannot come from an odd-symmetric quad except through a kink at Vds = 0, which suggests the device model's exchange of source and drain. That was not pursued further, and the master keeps the quad cell.
+
+Later the ladder ratio took the chord drop off and Va was halved, which brought the threshold into 201 to 203 kHz at every corner (design note on the trim threshold's three attempts).

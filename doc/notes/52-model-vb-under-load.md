@@ -13,7 +13,7 @@ under its value 130 ns later when the comparator holds it.
 
 Fix: the block deck opens the quad's input switches for a last operating point and the model
 takes Vb from it. The model bench reads the transistors' Vo and Vb 130 ns after each strobe.
-Model bench, schematic, runs /tmp/runs/model2/vb_*:
+Model bench, schematic, runs outside CI, not kept:
 
 | corner | trial | transistor % | model % before | model % after |
 |---|---|---|---|---|
@@ -24,4 +24,4 @@ Model bench, schematic, runs /tmp/runs/model2/vb_*:
 | fast_hot | 5 (code 45) | -0.866 | -0.834 | -0.920 |
 
 code_difference is now 0 at all three corners. The transistor column is read at the decision,
-and the model's "before" column is the run before the fix (runs /tmp/runs/model2/base_*).
+and the model's "before" column is the run before the fix (runs outside CI, not kept).

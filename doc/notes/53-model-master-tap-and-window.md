@@ -3,7 +3,7 @@
 With Vb taken in the hold cycle (note 52) the model found the transistors' code at tt, slow_cold
 and fast_hot, but its trial margins still sat up to 0.15% from theirs, with a spread over the
 trials that no constant could take out. A probe of the search bench (tt, slow_cold and fast_hot,
-schematic, runs /tmp/runs/model2/probe_*) held the model's master against the transistors' own
+schematic, runs outside CI, not kept) held the model's master against the transistors' own
 waveforms, and three effects turned up that the model did not have.
 
 **The master's dV is not the tap's.** As RST falls, the charge of the 80 um auto-zero switches
