@@ -34,7 +34,7 @@ def main():
     text = text.replace("* CODE_IN sources\n", sources() + "\n")
     values = deck.run("codestep_tran", text)
     time, control = measure.read_columns(Path(deck.environment()["dir"]) / "codestep_tran.txt", 2)
-    ends = [time for time, _ in STEPS[2:]] + [STOP]
+    ends = [start for start, _ in STEPS[2:]] + [STOP]
     settle = []
     for (start, _), end in zip(STEPS[1:], ends):
         inside = (time >= start) & (time <= end)

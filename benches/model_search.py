@@ -66,21 +66,14 @@ def at_decision(path, vdd, found):
     ladder's Vb by about 0.1% from its value at the strobe.
     """
     try:
-        time, _, _, vo, _, vb, _, strobe, _, _ = measure.read_columns(path, 10)
+        time, _, _, vo, _, vb, _, strobe, _, decision = measure.read_columns(path, 10)
+        edges = measure.rising_edges(time, strobe, 0.5 * vdd)
+        if len(edges) != len(found.trials):
+            raise deck.BenchError(f"{path}: {len(edges)} strobes for {len(found.trials)} trials")
+        values = measure.trial_values(time, vo, vb, strobe, decision, vdd, count=len(found.trials), taken=STORAGE_TIME)
     except measure.MeasureError as error:
-        raise deck.BenchError(str(error)) from None
-    high = strobe > 0.5 * vdd
-    edges = [k for k in range(1, len(time)) if high[k] and not high[k - 1]]
-    if len(edges) != len(found.trials):
-        raise deck.BenchError(f"{path}: {len(edges)} strobes for {len(found.trials)} trials")
-    trials = []
-    for trial, k in zip(found.trials, edges):
-        # crossing of the strobe's edge, then the end of the comparator's storage
-        rise = time[k - 1] + (0.5 * vdd - strobe[k - 1]) / (strobe[k] - strobe[k - 1]) * (time[k] - time[k - 1])
-        taken = rise + STORAGE_TIME
-        if taken > time[-1]:
-            raise deck.BenchError(f"{path} ends before the decision of trial {trial.code}")
-        trials.append(trial._replace(vo=float(np.interp(taken, time, vo)), vb=float(np.interp(taken, time, vb))))
+        raise deck.BenchError(f"{path}: {error}") from None
+    trials = [trial._replace(vo=output, vb=reference) for trial, (output, reference, _) in zip(found.trials, values)]
     return found._replace(trials=trials)
 
 

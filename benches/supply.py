@@ -13,8 +13,14 @@ HIGH_VDD = 1.98
 
 def main():
     code, corner = deck.nearest_code()
-    low = deck.corner_khz(code, "supply_low", vdd=LOW_VDD)
-    high = deck.corner_khz(code, "supply_high", vdd=HIGH_VDD)
+    vdd = float(deck.environment()["vdd"])
+
+    # the search has already swept the code at the corner's own supply
+    def at(supply, name):
+        return corner if abs(supply - vdd) < 1e-6 else deck.corner_khz(code, name, vdd=supply)
+
+    low = at(LOW_VDD, "supply_low")
+    high = at(HIGH_VDD, "supply_high")
     print(f"code = {code}")
     print(f"corner_khz = {corner:.3f}")
     print(f"low_supply_khz = {low:.3f}")

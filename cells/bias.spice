@@ -17,9 +17,9 @@ xmat AT IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.73 as=0.73 pd=5
 xmp0 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
 xmpr RD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ a copy of xmps, so RD slews as fast as the mirrors
 xma1 AD RD AT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, inputs near 1.3 V
-xma2 PB SF AT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xma2 PB SF AT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xma1
 xml1 AD AD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load of the pair
-xml2 PB AD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xml2 PB AD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml1
 xcr RD VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, RD is the trim loop's dominant pole
 * STOP rises with I_S, a positive path around the loop, so it reaches the amplifier through
 * a 2 us low-pass, slower than the path through RD.

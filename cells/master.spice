@@ -18,22 +18,22 @@ xquad QP QN XP XN VC1 VC2 VSS quad w=20.3
 * wiring) divides the loop gain by 1 + Cg/Caz, which adds (Cg/Caz) r G/(C wt) to the master's
 * gain error and nothing to integrator 2's: 0.6 to 0.8% with 10 pF. At 40 pF a side it is a
 * quarter of that.
-xazp1 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazp2 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazp3 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazp4 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazp5 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazp6 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazp7 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazp8 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazn1 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazn2 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazn3 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazn4 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazn5 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazn6 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazn7 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xazn8 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xazp1 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit, eight a side for 40 pF
+xazp2 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazp3 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazp4 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazp5 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazp6 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazp7 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazp8 XP AP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazn1 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit, eight a side for 40 pF
+xazn2 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazn3 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazn4 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazn5 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazn6 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazn7 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
+xazn8 XN AN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xazp1
 xop AP AN DRVP DRVN CMC IBOP VDD VSS opamp
 xcmfb OUTP OUTN VCM CMC IBCM VDD VSS cmfb
 

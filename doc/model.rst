@@ -49,7 +49,7 @@ tests check.
 
 Master and search. The master's quad integrates the ladder's Va (measured with the quad loading
 it) into C for one clock period, with G (1 + a2 Va + a3 Va^2) from its law, behind an auto-zero
-capacitor of 40 pF that shares the op-amp's input with its input capacitance. The states are the
+capacitor of 40 pF (its MIM units read from cells/master.spice) that shares the op-amp's input with its input capacitance. The states are the
 virtual ground and the op-amp's three, and the system is linear, so each phase is one matrix
 exponential. Vo is read when the comparator decides, 1.63 us after integration starts, and the
 bit is cleared when Vo > Vb. The ramp loses about r G / (C wt) to the r G load on a virtual

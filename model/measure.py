@@ -161,7 +161,7 @@ def settle_time(time, value, start, band=0.01):
 
 # calibration trials
 
-def _crossings(time, value, level):
+def rising_edges(time, value, level):
     """Times at which the value rises through the level, interpolated."""
     above = value > level
     rising = np.nonzero(~above[:-1] & above[1:])[0]
@@ -169,28 +169,36 @@ def _crossings(time, value, level):
     return time[rising] + share * (time[rising + 1] - time[rising])
 
 
-def trial_margins(time, vo, vb, strobe, decision, vdd, count=6, before=10e-9, decided=450e-9):
-    """(Vo - Vb)/Vb just before each of the first count strobes, and the decision read after it.
+def trial_values(time, vo, vb, strobe, decision, vdd, count=6, taken=130e-9, decided=450e-9):
+    """(Vo, Vb, decision high) of the first count trials, Vo and Vb read taken after each strobe rises.
 
-    The master holds Vo through the hold cycle, so its value just ahead of the strobe is the one
-    that the comparator sees; the decision is valid 245 ns after the strobe and read at 450 ns.
+    The comparator stores its offset on plates at Vb for the first 130 ns of the strobe and then
+    compares the master's Vo, so that is where both are read; the decision is valid 245 ns after
+    the strobe and read at 450 ns.
     """
     time, vo, vb, strobe, decision = _clean(time, vo, vb, strobe, decision, least=3)
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time must rise")
-    edges = _crossings(time, strobe, vdd / 2)
+    edges = rising_edges(time, strobe, vdd / 2)
     if len(edges) < count:
         raise MeasureError(f"{len(edges)} strobes, expected at least {count}")
     trials = []
     for edge in edges[:count]:
-        if edge - before < time[0] or edge + decided > time[-1]:
+        if edge + min(taken, 0) < time[0] or edge + max(taken, decided) > time[-1]:
             raise MeasureError("a strobe lies too near an end of the run")
-        reference = float(np.interp(edge - before, time, vb))
+        trials.append((float(np.interp(edge + taken, time, vo)), float(np.interp(edge + taken, time, vb)),
+                       bool(np.interp(edge + decided, time, decision) > vdd / 2)))
+    return trials
+
+
+def trial_margins(time, vo, vb, strobe, decision, vdd, count=6):
+    """(Vo - Vb)/Vb of the first count trials where the comparator takes them, and each decision."""
+    margins = []
+    for output, reference, high in trial_values(time, vo, vb, strobe, decision, vdd, count):
         if reference <= 0:
             raise MeasureError("Vb is not positive at a strobe")
-        margin = (float(np.interp(edge - before, time, vo)) - reference) / reference
-        trials.append((margin, bool(np.interp(edge + decided, time, decision) > vdd / 2)))
-    return trials
+        margins.append(((output - reference) / reference, high))
+    return margins
 
 
 def search_codes(decisions, width=6):

@@ -3,6 +3,7 @@
 Voltages are differential and admittances are per side, so each equation reads as a half circuit.
 """
 
+import functools
 import json
 import math
 from dataclasses import dataclass, field, fields, replace
@@ -309,7 +310,25 @@ def _step(m, b, x, u, t):
     return (_expm(augmented * t) @ np.append(x, 1.0))[:n]
 
 
-AUTO_ZERO_CAP = 40e-12
+MASTER = CELLS / "master.spice"
+
+
+@functools.lru_cache(maxsize=None)
+def auto_zero_ratio(path=MASTER):
+    """The master's offset-storage capacitance over its integrating capacitance, one side, from the
+    MIM units of the cell: those from XP to AP against those from XP to BN."""
+    if not Path(path).is_file():
+        raise ModelError(f"{path} does not exist")
+    areas = {"AP": 0.0, "BN": 0.0}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if len(words) >= 4 and words[1] == "XP" and words[2] in areas and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+            size = dict(word.split("=") for word in words[4:] if "=" in word)
+            areas[words[2]] += float(size["w"]) * float(size["l"])
+    if not all(areas.values()):
+        raise ModelError(f"{path} holds no offset-storage or no integrating capacitor on XP")
+    return areas["AP"] / areas["BN"]
+
 
 # the filter's code while the search runs, whose tap carries the filter's quads through selector F
 FILTER_SEARCH_CODE = 32
@@ -357,7 +376,7 @@ def master_output(p, code, error=0.0, previous=None, period=PERIOD, number=BITS 
                      p.square, p.cubic) / p.va
     r = load_ratio(p, code)
     c = p.capacitance
-    c_az = AUTO_ZERO_CAP * p.capacitance / 20e-12
+    c_az = auto_zero_ratio() * p.capacitance
     share = c_az / (c_az + p.opamp_input_cap)
     c_x = p.terminal_cap + WIRE_CAP + c + c_az * (1 - share)
     a, b, out = opamp_states(master_opamp(p))

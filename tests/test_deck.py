@@ -44,3 +44,16 @@ def test_nearest_search_refuses_a_falling_or_broken_map():
         deck.nearest_search(lambda code: 400.0 / 1.02 ** code)
     with pytest.raises(BenchError):
         deck.nearest_search(lambda code: float("nan"))
+
+
+@pytest.mark.parametrize("order, refused", [(None, False), ("0", False), ("1", True), ("one", True)])
+def test_second_order_refuses_modes_not_built(monkeypatch, order, refused):
+    if order is None:
+        monkeypatch.delenv("SIGNOFF_ORDER", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_ORDER", order)
+    if refused:
+        with pytest.raises(BenchError):
+            deck.second_order()
+    else:
+        deck.second_order()

@@ -209,6 +209,21 @@ def test_trial_margins_read_each_hold():
     assert [high for _, high in trials] == decisions
 
 
+def test_trial_values_read_where_the_comparator_takes_them():
+    # Vo is kicked 2 mV up 60 ns after each strobe and Vb 1 mV down 200 ns after it: the values
+    # 130 ns after the strobe hold the first kick and not the second
+    time, vo, vb, strobe, decision = calibration_waveform([0.1] * 6, [True] * 6)
+    vo, vb = vo.copy(), vb.copy()
+    for edge in 1e-6 + 4e-6 * np.arange(6) + 3.5e-6:
+        vo[(time >= edge + 60e-9) & (time < edge + 0.5e-6)] += 2e-3
+        vb[(time >= edge + 200e-9) & (time < edge + 0.5e-6)] -= 1e-3
+    trials = measure.trial_values(time, vo, vb, strobe, decision, 1.8)
+    assert [output for output, _, _ in trials] == pytest.approx([1.1 * 0.12 + 2e-3] * 6, abs=1e-9)
+    assert [reference for _, reference, _ in trials] == pytest.approx([0.12] * 6, abs=1e-9)
+    early = measure.trial_values(time, vo, vb, strobe, decision, 1.8, taken=-10e-9)
+    assert [output for output, _, _ in early] == pytest.approx([1.1 * 0.12] * 6, abs=1e-9)
+
+
 def test_trial_margins_refuse_bad_input():
     waveform = calibration_waveform([0.1] * 6, [True] * 6)
     with pytest.raises(MeasureError):

@@ -635,3 +635,14 @@ def test_instance_comparator_offset_moves_the_threshold():
     offset = 1.2 * step / model.COMPARATOR_OFFSET_SIGMA
     assert model.instance_corner(p, draws(resistors, comparator=offset), resistors)[0] == nominal + 1
     assert model.instance_corner(p, draws(resistors, comparator=-offset), resistors)[0] == nominal - 1
+
+
+def test_auto_zero_ratio_from_the_cell(tmp_path):
+    # 1.5 units of offset storage against 2 units of integrating capacitor on XP
+    assert model.auto_zero_ratio(CASES / "master_caps.spice") == pytest.approx(0.75, rel=1e-12)
+    assert model.auto_zero_ratio() == pytest.approx(2.0, rel=1e-12)
+    with pytest.raises(ModelError, match="does not exist"):
+        model.auto_zero_ratio(tmp_path / "none.spice")
+    (tmp_path / "master.spice").write_text("xc1 XP BN sky130_fd_pr__cap_mim_m3_1 w=50 l=50\n")
+    with pytest.raises(ModelError, match="no offset-storage"):
+        model.auto_zero_ratio(tmp_path / "master.spice")

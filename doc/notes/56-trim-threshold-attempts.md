@@ -2,7 +2,8 @@
 
 The cal bench prints the search's threshold, the filter corner at which its decision flips, from
 the power-up calibration's two trials nearest to it (their margins (Vo - Vb)/Vb and the corners
-of their codes). The own row trim_threshold holds it to 201 to 203 kHz, around the 202.0 kHz of
+of their codes). The attempts below read the margins 10 ns before each strobe; the bench now reads
+them 130 ns after it, where the comparator takes Vo and Vb, as the model bench does. The own row trim_threshold holds it to 201 to 203 kHz, around the 202.0 kHz of
 the design equation. Every run below is the cal bench through `signoff sim` at tt, slow_cold and
 fast_hot (schematic with integrator 1 extracted), unless it says otherwise.
 
