@@ -348,7 +348,8 @@ table.
        takes the middle of the remaining 0.26 to 0.40% off.
      - Own row trim_threshold (cal bench): 203.9 kHz at tt after the first two changes; 202.42,
        201.59 and 203.25 kHz with the chord taken off at the full Va; 201.79, 201.31 and
-       202.47 kHz with Va halved.
+       202.47 kHz with Va halved, margins read 10 ns before the strobe. Read where the comparator
+       takes them, 130 ns after it: 201.95, 201.48 and 202.60 kHz (whole run of commit 3b5e69e).
    * - V2
      - VC1 - VC2 followed the supply: at a fixed code the corner moved 2.94% (tt) from 1.62 to
        1.98 V, because the string's PMOS source worked at VDD minus the string top while its diode

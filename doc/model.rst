@@ -216,7 +216,7 @@ the 200 instances a corner of ``make model`` (doc/model/records.rst, seed 2026) 
 sigma of 0.72% at tt, 0.73% at slow_cold and 0.60% at fast_hot, all within 194 to 206 kHz.
 
 The datasheet sets them beside the five transistor mismatch samples a corner of the whole run it
-names. In the runs of commits 37ac7e0 and 2b2c36e, which gave the same figures (cal bench,
+names. In the runs of commits 37ac7e0, 2b2c36e and 3b5e69e, which gave the same corners (cal bench,
 schematic with integrator 1 extracted), the
 model's mean lies 0.50% above the samples' mean at tt, 0.53% above at slow_cold and 0.08% below
 at fast_hot, while the samples' own mean lies within 0.32% of the transistors' corner without

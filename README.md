@@ -26,7 +26,7 @@ SystemVerilog, and the code it finds sets the control voltage VC1 of every quad 
 ## Results
 
 <!-- results table: written by tools/tables.py from the last whole signoff run -->
-From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 16:45 UTC on commit 2b2c36e, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 17:52 UTC on commit 3b5e69e, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 16:45 UT
 | thd_drive | at least 396, at most 404 | 399.52 | mVpp | tt | 399.52 | 399.63 | met on the schematic |
 | recal_repeat | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | thd_input_cm | at most -54 | -55.56 | dB | slow_cold input_cm_offset=-0.05 | -60.99 | -55.56 | met on the schematic |
-| trim_threshold | at least 201, at most 203 | 201.31 | kHz | slow_cold | 201.31 | 202.47 | met on the schematic |
+| trim_threshold | at least 201, at most 203 | 202.6 | kHz | fast_hot | 201.48 | 202.6 | met on the schematic |
 | idd_busy | no limit | 4331.7 | uA | tt | 3251 | 5651.8 | measured on the schematic (stretch) |
 | code_settle_full_scale | no limit | 9.512 | us | tt | 8.572 | 10.892 | measured on the schematic (stretch) |
 | code_settle_one_code | no limit | 2.292 | us | tt | 2.092 | 2.592 | measured on the schematic (stretch) |
@@ -76,7 +76,7 @@ From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 16:45 UT
 | supply_shift | at least -0.5, at most 0.5 | 0.2984 | % | slow_cold | -0.2106 | 0.2984 | met on the schematic |
 | master_start | at most 3 | 1.7003 | us | fast_hot | 1.4014 | 1.7003 | met on the schematic |
 
-From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-25 16:25 UTC on commit 2b2c36e, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-25 17:35 UTC on commit 3b5e69e, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|

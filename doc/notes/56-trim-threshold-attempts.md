@@ -28,3 +28,6 @@ resistance, whose loading of the taps scaled with Va as well. The threshold move
 more than the chord alone gives, and all three corners now lie in the window, 1.2 kHz apart. The
 cost is an offset twice as large against Vb: the comparator's 0.18 mV sigma is now about 0.29% of
 Vb instead of 0.14%. The mismatch rows carry that, and the whole run's samples show it.
+
+Read where the comparator takes Vo and Vb, the whole run of commit 3b5e69e gives 201.95, 201.48
+and 202.60 kHz for the third attempt's circuit.
