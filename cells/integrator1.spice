@@ -11,7 +11,12 @@ xgq OUTN OUTP VGP VGN VC1 VC2 VSS quad w=28.7
 xgfb FBP FBN VGP VGN VC1 VC2 VSS quad w=20.3
 
 xop VGP VGN DRVP DRVN CMC IBOP VDD VSS opamp
-xcmfb OUTP OUTN VCM CMC IBCM VDD VSS cmfb
+
+* The CMFB holds the virtual grounds' common mode on VCM, and the outputs' common mode follows.
+* The input and feedback quads push a common-mode current at twice the signal frequency into the
+* virtual grounds. Left to ripple there, it turns the op-amp's offset into a second harmonic, so
+* the ripple is moved to the outputs' common mode instead.
+xcmfb VGP VGN VCM CMC IBCM VDD VSS cmfb
 
 * 20 pF a side, four 5 pF units (2 fF/um2, 50 x 50 um), bottom plate toward the op-amp output
 xcp1 VGP ZN sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -439,3 +439,10 @@ table.
        core (design note on the start-up bench's currents).
      - startup.settle_us 2.55, 6.14 and 0 us in the whole run of commit 37ac7e0, the tap
        difference last at tt and slow_cold (I_S 0.35 and 5.24 us).
+   * - V12
+     - THD on mismatch samples reached -46.97 dB: the op-amps' offsets broke the even-order
+       cancellation.
+     - high
+     - Integrator 1's CMFB holds the virtual grounds; quads of eight segments (design note on THD
+       on mismatch samples).
+     - Own rows thd_mismatch and thd_input_cm_mismatch.

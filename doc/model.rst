@@ -113,8 +113,8 @@ res_high_po body   sw_mm_sky130_fd_pr__res_high_po             2.06e-2 over sqrt
 res_high_po head   sw_mm_sky130_fd_pr__res_generic_po_head     6.3e-2 over sqrt(W)
 =================  ==========================================  ===============================
 
-Each quad device is a series pair of 20.3 x 14.7 um halves, and G takes half the sum of four
-devices, so sigma(G)/G = sigma(VT) / (sqrt(2) dV) for one half's sigma(VT). The four filter
+Each quad device is a chain of eight 20.3 x 3.675 um segments, and G takes half the sum of four
+devices, so sigma(G)/G = sigma(VT) / (sqrt(8) dV) for one segment's sigma(VT). The four filter
 quads and the master's quad draw independently. Each integrating capacitor is four 50 x 50 um
 units that draw apart. Every res_high_po of the tap string draws its body and head, with the
 sizes read from cells/string.spice. I_S draws from its two mirrors,

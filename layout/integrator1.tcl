@@ -1,6 +1,8 @@
 # Integrator 1 of pontune, drawn with the kit's device generators in Magic
 
 # op-amp sizes: name, model, w of one finger, l, fingers, units placed
+# The CMC sinks have the 5 um fingers of the CMFB diode that they mirror. The kit's models are
+# binned by finger width, and 8 um fingers shifted the CMFB's balance by 7 mV at slow_cold.
 set opamp_sizes {
     mib     nfet_01v8_lvt  10    4    3   1
     mpb1    nfet_01v8_lvt  8.75  4    2   1
@@ -8,8 +10,8 @@ set opamp_sizes {
     msp     nfet_01v8_lvt  10    4    8   1
     msn     nfet_01v8_lvt  10    4    8   1
     msd1    nfet_01v8_lvt  2     1    1   1
-    mcp     nfet_01v8_lvt  8     2    5   1
-    mcn     nfet_01v8_lvt  8     2    5   1
+    mcp     nfet_01v8_lvt  5     2    8   1
+    mcn     nfet_01v8_lvt  5     2    8   1
     mkp     nfet_01v8_lvt  6     1    2   1
     mkn     nfet_01v8_lvt  6     1    2   1
     mcb2    nfet_01v8_lvt  6     1    1   1
@@ -215,15 +217,20 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- quads
-# Three rows of ten nfet_01v8_lvt, L = 14.7 um. Every quad device is a series pair of
-# halves side by side, and the pairs of the input (A), feedback (B) and damping (C) quads
-# sit point-symmetric about the array centre:
+# Three rows of ten columns of nfet_01v8_lvt. Every quad device is a series pair of halves
+# side by side, each half a chain of four L = 3.675 um segments whose neighbours share their
+# diffusion strips, and the pairs of the input (A), feedback (B) and damping (C) quads sit
+# point-symmetric about the array centre:
 #   row 1 (w 20.3):  dummy A1 B1 B3 A3 dummy
 #   row 2 (w 28.7):  dummy C1 C4 C3 C2 dummy
 #   row 3 (w 20.3):  dummy A4 B4 B2 A2 dummy
 # Pairs in columns 0 and 1 end on VGP in the gap between them, columns 2 and 3 on VGN.
-set pitch 16.5
-set length 14.7
+set pitch 17.4
+set length 3.675
+set segments 4
+# half width of a column's chain and the centre of its outer strips
+set chain_half [expr {($segments * ($length + 0.29) + 0.29) / 2.0}]
+set strip [expr {$chain_half - 0.145}]
 set rows {1 29.68 20.3  2 0 28.7  3 -29.68 20.3}
 
 # bus centre lines in the channels, 0.8 um wide
@@ -246,6 +253,39 @@ set zp_x 188.5
 set outn_x 190.0
 set outp_x 191.6
 
+# One column: a strip of n-diffusion under a chain of lvt gates, with contacts only at its two
+# ends, so the inner diffusion joins neighbouring segments without metal. Each gate has its
+# contact rows above and below, as the kit's generator draws them. A dummy column has contacts
+# on every strip, so that the tie across it leaves no segment with a floating end.
+proc chain {x y w {dummy 0}} {
+    global segments length chain_half strip
+    set half [expr {$w / 2.0}]
+    rect ndiff [expr {$x - $chain_half}] [expr {$y - $half}] [expr {$x + $chain_half}] [expr {$y + $half}]
+    for {set k 0} {$k < $segments} {incr k} {
+        set x1 [expr {$x - $chain_half + 0.29 + $k * ($length + 0.29)}]
+        set x2 [expr {$x1 + $length}]
+        rect nmoslvt $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        foreach sign {1 -1} {
+            set edge [expr {$y + $sign * $half}]
+            rect poly $x1 $edge $x2 [expr {$edge + $sign * 0.44}]
+            rect polycont [expr {$x1 + 0.08}] [expr {$edge + $sign * 0.19}] [expr {$x2 - 0.08}] [expr {$edge + $sign * 0.36}]
+            rect viali [expr {$x1 + 0.08}] [expr {$edge + $sign * 0.19}] [expr {$x2 - 0.08}] [expr {$edge + $sign * 0.36}]
+            rect m1 [expr {$x1 + 0.02}] [expr {$edge + $sign * 0.16}] [expr {$x2 - 0.02}] [expr {$edge + $sign * 0.39}]
+        }
+    }
+    set centres [list [expr {$x - $strip}] [expr {$x + $strip}]]
+    if {$dummy} {
+        for {set k 1} {$k < $segments} {incr k} {
+            lappend centres [expr {$x - $strip + $k * ($length + 0.29)}]
+        }
+    }
+    foreach centre $centres {
+        rect ndiffc [expr {$centre - 0.085}] [expr {$y - $half + 0.06}] [expr {$centre + 0.085}] [expr {$y + $half - 0.06}]
+        rect viali [expr {$centre - 0.085}] [expr {$y - $half + 0.06}] [expr {$centre + 0.085}] [expr {$y + $half - 0.06}]
+        rect m1 [expr {$centre - 0.115}] [expr {$y - $half}] [expr {$centre + 0.115}] [expr {$y + $half}]
+    }
+}
+
 proc column {j} {
     global pitch
     return [expr {$j * $pitch}]
@@ -265,13 +305,13 @@ foreach {row y w} $rows {
     set half [expr {$w / 2.0}]
     for {set j 0} {$j < 10} {incr j} {
         set x [column $j]
-        device q${row}_$j nfet_01v8_lvt $x $y w $w l $length nf 1 guard 0
+        chain $x $y $w [expr {$j == 0 || $j == 9}]
         if {$j == 0 || $j == 9} {
             # dummies: drain, gate and source on one control line
             set side [expr {$j == 0 ? "up" : "down"}]
             set edge [expr {$j == 0 ? $y - $half - 0.39 : $y + $half + 0.39}]
             set target $bus($gate_bus($row,$side))
-            rect m1 [expr {$x - 7.61}] $edge [expr {$x + 7.61}] $target
+            rect m1 [expr {$x - $strip - 0.115}] $edge [expr {$x + $strip + 0.115}] $target
             continue
         }
         if {$row == 2} {
@@ -291,7 +331,8 @@ foreach {row y w} $rows {
     }
     foreach gap $joins {
         set x [expr {[column $gap] + $pitch / 2}]
-        rect m1 [expr {$x - 0.87}] [expr {$y - $half + 0.3}] [expr {$x + 0.87}] [expr {$y + $half - 0.3}]
+        set join [expr {$pitch / 2 - $strip + 0.115}]
+        rect m1 [expr {$x - $join}] [expr {$y - $half + 0.3}] [expr {$x + $join}] [expr {$y + $half - 0.3}]
     }
     foreach gap {2 6} {
         via v1 [expr {[column $gap] + $pitch / 2}] $y 0.5 [expr {$w - 2.0}]
@@ -300,10 +341,10 @@ foreach {row y w} $rows {
 
 # input strips down or up to their buses: row, strip x, bus
 set feeds [list \
-    1 [expr {[column 1] - 7.495}] inp  1 [expr {[column 8] + 7.495}] inp  1 [expr {[column 4] + $pitch / 2}] fbp \
-    3 [expr {[column 1] - 7.495}] inn  3 [expr {[column 8] + 7.495}] inn  3 [expr {[column 4] + $pitch / 2}] fbn \
-    2 [expr {[column 1] - 7.495}] outn  2 [expr {[column 5] - 7.495}] outn \
-    2 [expr {[column 4] + 7.495}] outp  2 [expr {[column 8] + 7.495}] outp]
+    1 [expr {[column 1] - $strip}] inp  1 [expr {[column 8] + $strip}] inp  1 [expr {[column 4] + $pitch / 2}] fbp \
+    3 [expr {[column 1] - $strip}] inn  3 [expr {[column 8] + $strip}] inn  3 [expr {[column 4] + $pitch / 2}] fbn \
+    2 [expr {[column 1] - $strip}] outn  2 [expr {[column 5] - $strip}] outn \
+    2 [expr {[column 4] + $strip}] outp  2 [expr {[column 8] + $strip}] outp]
 array set row_y {1 29.68 2 0 3 -29.68}
 array set row_half {1 10.15 2 14.35 3 10.15}
 foreach {row x name} $feeds {
@@ -315,7 +356,7 @@ foreach {row x name} $feeds {
 }
 
 # buses
-set right_end [expr {[column 9] + 7.61}]
+set right_end [expr {[column 9] + $strip + 0.115}]
 foreach name {vc1_top vc1_r2 vc1_bottom} {
     hbus $name -9.4 $right_end
     via v1 -9.0 $bus($name)
@@ -328,16 +369,16 @@ rect m2 -9.3 $bus(vc1_bottom) -8.7 $bus(vc1_top)
 rect m2 -10.7 $bus(vc2_r3) -10.1 $bus(vc2_r1)
 hbus vc1_top $left_edge -9.0
 hbus vc2_r1 $left_edge -10.4
-hbus inp $left_edge [expr {[column 8] + 7.8}]
-hbus inn $left_edge [expr {[column 8] + 7.8}]
+hbus inp $left_edge [expr {[column 8] + $strip + 0.305}]
+hbus inn $left_edge [expr {[column 8] + $strip + 0.305}]
 hbus fbp $left_edge [expr {[column 4] + $pitch / 2 + 0.3}]
 hbus fbn $left_edge [expr {[column 4] + $pitch / 2 + 0.3}]
-hbus outn [expr {[column 1] - 7.8}] [expr {$outn_x + 0.6}]
-hbus outp [expr {[column 4] + 7.2}] [expr {$outp_x + 0.6}]
+hbus outn [expr {[column 1] - $strip - 0.305}] [expr {$outn_x + 0.6}]
+hbus outp [expr {[column 4] + $strip - 0.295}] [expr {$outp_x + 0.6}]
 
 # substrate ring with its metal on the top and bottom sides, and taps under the middle buses
 set ring_left -12.0
-set ring_right 158.5
+set ring_right [expr {$right_end + 2.39}]
 ring p $ring_left -$ring_y $ring_right $ring_y
 strap $ring_left $ring_y $ring_right
 strap $ring_left -$ring_y $ring_right
@@ -363,7 +404,9 @@ rect m2 [expr {$vgn_x - 0.5}] -49.5 [expr {$vgn_x + 0.5}] 52.1
 # quads, the bottom plates on m2 and m3 trunks outside.
 set cap_y 78.2
 set cap_pitch 55.0
-set centre [expr {([column 0] + [column 9]) / 2.0}]
+# The rows are centred a little left of the quads, so that the last unit stays clear of the Z
+# lines at the right.
+set centre 74.25
 for {set k 0} {$k < 4} {incr k} {
     set cap_x($k) [expr {$centre + ($k - 1.5) * $cap_pitch}]
     set plate_column($k) [expr {$cap_x($k) - 25.28}]
@@ -436,11 +479,12 @@ lassign [head rzn 2] x y
 via v2 $x $y
 rect m3 $x [expr {$y - 0.25}] $zp_x [expr {$y + 0.25}]
 
-# OUTN and OUTP down to the CMFB on m2, right of the Z lines
+# The CMFB senses the virtual grounds. VGP comes down on m2 from its m4 line above the OUTN bus,
+# VGN from its line above the OUTP bus, right of the Z lines.
 rect m2 [expr {$outn_x - 0.3}] -84.8 [expr {$outn_x + 0.3}] $bus(outn)
-rect m2 [expr {$outp_x - 0.3}] -83.8 [expr {$outp_x + 0.3}] $bus(outp)
-via v1 $outn_x $bus(outn) 0.4 0.4
-via v1 $outp_x $bus(outp) 0.4 0.4
+rect m2 [expr {$outp_x - 0.3}] -84.8 [expr {$outp_x + 0.3}] $bus(outp)
+stack 2 4 $outn_x $bus(outn) 0.4 0.4
+stack 2 4 $outp_x $bus(outp) 0.4 0.4
 
 # Each virtual ground runs to the op-amp on m3 over the output bus that its own capacitors
 # tie it to (VGP over OUTN), so the coupling adds to its integrating capacitor. It crosses
@@ -716,10 +760,10 @@ stack 1 3 $ibcm_x [lindex [at cmib g] 1]
 rect m3 [expr {$ibcm_x - 0.2}] -110.0 [expr {$ibcm_x + 0.2}] [lindex [at cmib g] 1]
 
 run -82.5 [list [at cmpb2 b] [at cmpb1 b]]
-run -83.5 [list [at cma1_1 g] [at cma1_2 g]] $outp_x
-stack 2 4 $outp_x -83.5
-run -84.5 [list [at cmb1_1 g] [at cmb1_2 g]] $outn_x
-stack 2 4 $outn_x -84.5
+run -83.5 [list [at cma1_1 g] [at cma1_2 g]] $outn_x
+stack 2 4 $outn_x -83.5
+run -84.5 [list [at cmb1_1 g] [at cmb1_2 g]] $outp_x
+stack 2 4 $outp_x -84.5
 run -86.5 [list [at cma1_1 b] [at cma1_2 b] [at cmb1_1 b] [at cmb1_2 b] [at cmdc b]]
 run -87.5 [list [at cma2_1 b] [at cma2_2 b] [at cmb2_1 b] [at cmb2_2 b] [at cmdr b]]
 set vcm_x [expr {[left cma1_1] - 5.86}]
@@ -1025,8 +1069,8 @@ pin FBP m1 $left_edge [expr {$bus(fbp) - 0.4}] [expr {$left_edge + 1.0}] [expr {
 pin FBN m1 $left_edge [expr {$bus(fbn) - 0.4}] [expr {$left_edge + 1.0}] [expr {$bus(fbn) + 0.4}]
 pin VC1 m1 $left_edge [expr {$bus(vc1_top) - 0.4}] [expr {$left_edge + 1.0}] [expr {$bus(vc1_top) + 0.4}]
 pin VC2 m1 $left_edge [expr {$bus(vc2_r1) - 0.4}] [expr {$left_edge + 1.0}] [expr {$bus(vc2_r1) + 0.4}]
-pin OUTN m2 [expr {$outn_x - 0.3}] -30.0 [expr {$outn_x + 0.3}] -29.0
-pin OUTP m2 [expr {$outp_x - 0.3}] -40.0 [expr {$outp_x + 0.3}] -39.0
+pin OUTN m1 [expr {$outn_x - 0.3}] [expr {$bus(outn) - 0.4}] [expr {$outn_x + 0.3}] [expr {$bus(outn) + 0.4}]
+pin OUTP m1 [expr {$outp_x - 0.3}] [expr {$bus(outp) - 0.4}] [expr {$outp_x + 0.3}] [expr {$bus(outp) + 0.4}]
 pin DRVP m4 190.75 19.25 191.75 19.75
 pin DRVN m4 190.75 18.25 191.75 18.75
 pin VCM m3 [expr {$vcm_x - 0.2}] -110.0 [expr {$vcm_x + 0.2}] -109.0

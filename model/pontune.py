@@ -22,7 +22,8 @@ TARGET_HZ = 200e3
 QUAD_LENGTH = 29.4
 WIDTH_G = 20.3
 WIDTH_Q = 28.7
-HALF_LENGTH = 14.7
+SEGMENTS = 8
+SEGMENT_LENGTH = QUAD_LENGTH / SEGMENTS
 
 # time from the start of integration to the comparator's decision: the integrate cycle, half the
 # hold cycle to the strobe, and the preamplifier's 130 ns of offset storage
@@ -470,9 +471,9 @@ def thd_db(p, code, output_vpp, tone=20e3, periods=6, steps=400):
 # mismatch
 
 def quad_sigma(p, code, width):
-    """sigma(G)/G of a quad: each device is a series pair of halves, and G takes half the sum of four."""
-    half = AVT_NFET_LVT / math.sqrt(width * HALF_LENGTH)
-    return half / math.sqrt(2) / p.taps[code]
+    """sigma(G)/G of a quad: each device is a chain of segments, and G takes half the sum of four."""
+    segment = AVT_NFET_LVT / math.sqrt(width * SEGMENT_LENGTH)
+    return segment / math.sqrt(SEGMENTS) / p.taps[code]
 
 
 def capacitor_sigma():

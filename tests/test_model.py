@@ -527,7 +527,7 @@ def test_parameters_without_a_block_run_fail(tmp_path, name):
 def test_quad_sigma_follows_area_and_control_voltage():
     p = ideal()
     assert model.quad_sigma(p, 10, model.WIDTH_G) == pytest.approx(
-        5.456e-3 / math.sqrt(20.3 * 14.7) / math.sqrt(2) / p.taps[10])
+        5.456e-3 / math.sqrt(20.3 * 3.675) / math.sqrt(8) / p.taps[10])
     assert model.quad_sigma(p, 10, 4 * model.WIDTH_G) == pytest.approx(model.quad_sigma(p, 10, model.WIDTH_G) / 2)
 
 

@@ -11,15 +11,16 @@ UNIT_L = 5.34
 # code step (1.02 ** 0.5). The search keeps a code only while the master's Vo stays below Vb, so
 # it lands between one step under and exactly on the threshold; the half step centres that span.
 # The master integrates Va through its quad's chord conductance, G (1 + a2 Va + a3 Va^2) in the
-# quads' law, while the filter's corner follows the small-signal G. The drop grows linearly with
-# Va (-0.27% at 50 mV and -0.59% at 100 mV at tt), so Va is kept near 60 mV, where it is 0.26 to
-# 0.40% over the corners (half of master_error.py's quad_at_va_pct at the earlier 120 mV), and the
-# ratio takes the middle of that range off.
+# quads' law, while the filter's corner follows the small-signal G. The drop grows with Va, so Va
+# is kept near 60 mV, where it is about 0.1% (master_error.py's quad_at_va_pct: 0.097% at tt,
+# 0.079% at slow_cold). CORRECTION takes that drop and the rest of the master's error against the
+# filter off. With it the cal bench's thresholds lie within 0.2% of the design's 202.0 kHz at
+# every corner.
 TARGET_HZ = 200e3
 PERIOD = 1e-6
 CODE_STEP = 1.02
-CHORD = -0.0033
-RATIO = 2 * math.pi * TARGET_HZ * PERIOD * math.sqrt(CODE_STEP) * (1 + CHORD)
+CORRECTION = -0.0033
+RATIO = 2 * math.pi * TARGET_HZ * PERIOD * math.sqrt(CODE_STEP) * (1 + CORRECTION)
 
 # Banks of units in parallel, so Vb/Va = 1 + N_VA/N_VB_TOP + N_VA/N_VB_BOTTOM.
 N_VA = 24           # VAP to VAN, 18 ohm: the master quad's r*G load lowers Va by under 0.2%

@@ -95,10 +95,10 @@ cycle. The bit is cleared when Vo > Vb, since G/C is then too high.
 The ladder's ratio comes from the design equation Vb/Va = 2 pi 200 kHz x 1 us x sqrt(1.02) x
 (1 - 0.0033) = 1.2650. The square root is half a code step: the search keeps a code only while
 Vo stays below Vb, so it lands between one step under the threshold and the threshold itself,
-and the half step centres that span on 200 kHz. The last factor is the master quad's chord
-conductance at Va against the small-signal conductance that sets the filter's corner. That drop
-grows linearly with Va, so Va is kept near 60 mV, where it is 0.26 to 0.40% over the corners,
-and the factor takes the middle of that range. The unit counts give 1.2652. The
+and the half step centres that span on 200 kHz. The last factor takes off the master's error
+against the filter. Part of it is the master quad's chord conductance at Va, below the
+small-signal conductance that sets the filter's corner. That drop grows with Va, so Va is kept
+near 60 mV, where it is about 0.1% (benches/blocks/master_error.py). The unit counts give 1.2652. The
 cal bench prints the threshold that the search found, the filter corner at which its decision
 flips, from the trial margins and the corners of the trial codes (row trim_threshold, 201 to
 203 kHz, against 202.0 kHz by design).
