@@ -41,8 +41,9 @@ def calibrate(recal, ramp):
     text = deck.compose("cal_tran.cir", params={"tstop": f"{stop:g}", "tramp": f"{ramp:g}"})
     if not recal:
         text = "\n".join(line for line in text.splitlines() if not RECAL_MEASURE.match(line)) + "\n"
-    values = deck.run("cal_tran", text)
     vdd = float(deck.environment()["vdd"])
+    values, fine = deck.run_trials("cal_tran", text, lambda: every_trial(12 if recal else 6, vdd))
+    print(f"fine_step_runs = {fine}")
     codes = [read_code(values, "c", vdd)]
     spans = [deck.need(values, "t_busy") - deck.need(values, "t_release")]
     if recal:
@@ -51,6 +52,12 @@ def calibrate(recal, ramp):
     cycles = [math.ceil(span / PERIOD - 0.05) for span in spans]
     supply = -deck.need(values, "idd_avg"), -deck.need(values, "idd_busy")
     return codes, cycles, supply
+
+
+def every_trial(count, vdd):
+    """(margin, decision high) of the run's first count trials, power-up and RECAL."""
+    columns = measure.read_columns(Path(deck.environment()["dir"]) / "cal_tran.txt", 10)
+    return measure.trial_margins(columns[0], columns[3], columns[5], columns[7], columns[9], vdd, count)
 
 
 def power_up_trials(code):

@@ -55,7 +55,9 @@ cloadn OUTN 0 2p
 set num_threads=1
 * Most time points fall in the bursts after each switching edge. A relative tolerance of 1e-3 takes
 * a third of them away and moves each trial's Vo - Vb by under 10 uV; the 20 ns step limit must stay,
-* since a 100 ns limit moved the trials by up to 1% of Vb.
+* since a 100 ns limit moved the trials by up to 1% of Vb. At 1e-3 a step can also jump the
+* comparator's regeneration and decide against a margin of 5%; where a
+* decision goes against a margin of over 1%, cal.py runs the deck again at the sign-off's 1e-4.
 option reltol=1e-3
 save v(BUSY) v(RST_N) v(RECAL) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) i(vsup) v(xdut.mop) v(xdut.mon) v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.strobe) v(xdut.decision)
 run

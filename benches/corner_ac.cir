@@ -6,8 +6,8 @@ bref 0 IREF I = 10e-6*(temper+273.15)/300.15
 rref IREF 0 10meg
 cref IREF 0 1p
 
-* 1 V differential test signal at the IP's own common mode, 1 kOhm a side
-evcm CMREF 0 VCM 0 1
+* 1 V differential test signal at the IP's own common mode plus cm_offset, 1 kOhm a side
+evcm CMREF 0 vol='v(VCM)+cm_offset'
 vinp SRCP CMREF dc 0 ac 0.5
 vinn SRCN CMREF dc 0 ac 0.5 180
 rinp SRCP INP 1k

@@ -76,6 +76,26 @@ def run(name, text, minutes=20):
     return values
 
 
+COARSE = "option reltol=1e-3\n"
+
+
+def run_trials(name, text, margins, minutes=20):
+    """Run a deck whose comparator decides trials, at the relative tolerance of 1e-3 that it sets.
+
+    margins() reads the run's trials as (margin, decision high). Where a decision goes against a
+    margin of over 1%, the deck runs again at the sign-off's own tolerance, whose decisions stand.
+    Returns the printed figures and the number of runs at the sign-off's tolerance (0 or 1).
+    """
+    from model import measure
+
+    if COARSE not in text:
+        raise BenchError(f"{name} sets no relative tolerance of 1e-3 to fall back from")
+    values = run(name, text, minutes)
+    if not measure.against_margin(margins()):
+        return values, 0
+    return run(name, text.replace(COARSE, ""), minutes), 1
+
+
 def bench(main):
     """Run a bench's main and exit with its code; a bench or measure error becomes one line and exit 1."""
     from model import measure
@@ -112,15 +132,16 @@ def bits(code, prefix="fc"):
     return {f"{prefix}{k}": code >> k & 1 for k in range(6)}
 
 
-def corner_khz(code, name, temperature=None, vdd=None, printed=None):
+def corner_khz(code, name, temperature=None, vdd=None, printed=None, cm_offset=0.0):
     """-3 dB corner of the filter with the code put on the core's code lines, from an ac sweep.
 
-    A vdd other than the corner's moves every source of the bench that follows the supply. The
-    sweep's other printed figures (the input resistance) go into printed, where given.
+    A vdd other than the corner's moves every source of the bench that follows the supply, and
+    cm_offset moves the input's common mode off VCM. The sweep's other printed figures (the input
+    resistance) go into printed, where given.
     """
     from model import measure
 
-    params = bits(code)
+    params = bits(code) | {"cm_offset": f"{cm_offset:g}"}
     if vdd is not None:
         params["supply"] = vdd
     text = compose("corner_ac.cir", levels=LEVELS[:-1], params=params)
@@ -169,7 +190,26 @@ def nearest_search(corner_of, target_khz=200.0, start=32):
     return code, corners[code], corners
 
 
-def nearest_code(target_khz=200.0):
-    """The code whose corner lies nearest the target, from ac sweeps of the filter (three or four)."""
-    code, corner, _ = nearest_search(lambda one: corner_khz(one, f"search_{one}"), target_khz)
+def model_start(target_khz=200.0):
+    """The code whose corner the model puts nearest the target at this run's corner, where the
+    search starts. The model's parameters of the three named corners land within a code or two of
+    the transistors'; at another corner the search starts at mid-scale. The start sets how many
+    sweeps the search takes, never the code that it finds."""
+    from model.pontune import CODES, ModelError, Parameters, corner_hz
+
+    path = ROOT / "model" / "params" / f"{environment()['corner']}.json"
+    if not path.is_file():
+        return CODES // 2
+    try:
+        p = Parameters.load(path)
+    except ModelError as error:
+        raise BenchError(f"the model's parameters: {error}") from None
+    return min(range(CODES), key=lambda code: abs(corner_hz(p, code) / 1e3 - target_khz))
+
+
+def nearest_code(target_khz=200.0, cm_offset=0.0):
+    """The code whose corner lies nearest the target, from ac sweeps of the filter (two to four),
+    with the input's common mode cm_offset off VCM."""
+    code, corner, _ = nearest_search(lambda one: corner_khz(one, f"search_{one}", cm_offset=cm_offset), target_khz,
+                                     start=model_start(target_khz))
     return code, corner

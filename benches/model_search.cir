@@ -128,7 +128,8 @@ bmcode MCODE 0 V = 32*(v(MC5) > 0.5*vdd) + 16*(v(MC4) > 0.5*vdd) + 8*(v(MC3) > 0
 
 .control
 set num_threads=1
-* the cal bench's tolerance, whose trial margins stay within 10 uV of reltol 1e-4
+* the cal bench's tolerance, whose trial margins stay within 10 uV of reltol 1e-4; as there, a
+* decision against a margin of over 1% sends the deck to the sign-off's 1e-4
 option reltol=1e-3
 save v(BUSY) v(RST_N) v(STROBE) v(DECISION) v(MCODE) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VOD) v(VBD)
 run

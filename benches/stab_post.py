@@ -1,4 +1,4 @@
-"""Phase margins of the stab.sp loop gains, worst over the loops named (default: every loop).
+"""Phase margins of the stab bench's loop gains, worst over the loops named (default: every loop).
 
 usage: stab_post.py [LOOP ...], with LOOP among filter1 filter2 integrate reset
 """

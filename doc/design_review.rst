@@ -210,7 +210,7 @@ on the schematic; the whole-run figures are in the README's table.
      - high
      - The op-amp's Miller capacitors have series resistors whose zero holds the margin with
        beta near 1.
-     - stab.sp on the core itself, tt: auto-zero loop 72.4 deg, integrating master 88.0,
+     - The stab bench on the core itself, tt: auto-zero loop 72.4 deg, integrating master 88.0,
        integrator 1 87.6, integrator 2 79.4; every corner in the whole run.
    * - T5
      - Output noise of 182 to 206 uVrms at 125 C against 150; the op-amps gave 78% of it.
@@ -225,10 +225,10 @@ on the schematic; the whole-run figures are in the README's table.
        plates, and named the kit by its path.
      - medium
      - Each op-amp's outputs (DRV) and its loads (OUT) are separate pins joined at the top
-       level, and stab.sp instantiates pontune_core with the breaks there. Only DC-only
+       level, and the stab bench (stab.cir) instantiates pontune_core with the breaks there. Only DC-only
        inductors, switched by the phase, reach into the master for the integrating phase's
        operating point.
-     - stab.sp at tt: every loop of the filter and the master, on the bias block's own
+     - The stab bench at tt: every loop of the filter and the master, on the bias block's own
        currents; integrator1's bench is the same deck, judged on its loop, on the extracted
        layout.
    * - T7

@@ -201,6 +201,25 @@ def trial_margins(time, vo, vb, strobe, decision, vdd, count=6):
     return margins
 
 
+def against_margin(margins, least=0.01):
+    """Indices of the trials, given as (margin, decision high), whose decision goes against a margin
+    larger than least, a fraction of Vb.
+
+    The comparator stores its own offset, which leaves 0.18 mV (sigma of the strongarm_offset block
+    bench, 30 samples at tt); 1% of a Vb of 80 mV is over four times that. A decision against such a
+    margin is most likely the simulator's, whose time step has jumped the latch's regeneration.
+    """
+    if not 0 < least < 1:
+        raise MeasureError(f"a least margin of {least} is no fraction of Vb")
+    wrong = []
+    for index, (margin, high) in enumerate(margins):
+        if not math.isfinite(margin):
+            raise MeasureError(f"trial {index + 1} has no margin")
+        if abs(margin) > least and (margin > 0) != bool(high):
+            wrong.append(index)
+    return wrong
+
+
 def search_codes(decisions, width=6):
     """Trial codes of the successive-approximation search from the MSB, and the code it ends on.
 

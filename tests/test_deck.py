@@ -57,3 +57,27 @@ def test_second_order_refuses_modes_not_built(monkeypatch, order, refused):
             deck.second_order()
     else:
         deck.second_order()
+
+
+def test_run_trials_runs_again_at_the_sign_off_tolerance_only_on_a_wrong_decision(monkeypatch):
+    texts = []
+    outcomes = {True: [(0.05, False), (-0.2, False)], False: [(0.05, True), (-0.2, False)]}
+
+    def run(name, text, minutes=20):
+        texts.append(text)
+        return {"coarse": float(deck.COARSE in text)}
+
+    monkeypatch.setattr(deck, "run", run)
+    body = "* deck\n" + deck.COARSE + "run\n"
+    values, fine = deck.run_trials("cal", body, lambda: outcomes[deck.COARSE in texts[-1]])
+    assert (values, fine) == ({"coarse": 0.0}, 1)
+    assert len(texts) == 2 and deck.COARSE in texts[0] and deck.COARSE not in texts[1]
+
+    texts.clear()
+    values, fine = deck.run_trials("cal", body, lambda: outcomes[False])
+    assert (values, fine, len(texts)) == ({"coarse": 1.0}, 0, 1)
+
+
+def test_run_trials_refuses_a_deck_without_the_coarse_tolerance():
+    with pytest.raises(BenchError):
+        deck.run_trials("cal", "* deck\nrun\n", lambda: [])

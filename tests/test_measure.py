@@ -276,3 +276,23 @@ def test_threshold_refuses_bad_trials():
         measure.threshold_hz((200e3, float("nan")), (204e3, 0.01))
     with pytest.raises(MeasureError):
         measure.threshold_hz((-200e3, 0.01), (204e3, 0.02))
+
+
+@pytest.mark.parametrize("margins, wrong", [
+    ([(0.05, False), (-0.2, False), (0.3, True)], [0]),
+    ([(0.3, True), (-0.2, False), (0.05, False)], [2]),
+    ([(-0.05, True), (0.02, True), (-0.03, True)], [0, 2]),
+    ([(0.005, False), (-0.009, True), (0.2, True), (-0.2, False)], []),
+    ([], []),
+])
+def test_against_margin_finds_decisions_against_a_clear_margin(margins, wrong):
+    assert measure.against_margin(margins) == wrong
+
+
+def test_against_margin_takes_its_bound():
+    assert measure.against_margin([(0.015, False)], least=0.02) == []
+    assert measure.against_margin([(0.015, False)], least=0.01) == [0]
+    with pytest.raises(MeasureError):
+        measure.against_margin([(0.5, True)], least=1.5)
+    with pytest.raises(MeasureError):
+        measure.against_margin([(float("nan"), True)])

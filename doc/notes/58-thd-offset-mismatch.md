@@ -54,13 +54,16 @@ which now comes mostly from integrator 2's offset and the 10.5 mV of common-mode
 quad carries in, by about 2 dB, but took integrator 2's differential phase margin at fast_hot to
 48.9 degrees; W 500 L 2.4 left 59.8 degrees (63.1 before) for less gain. Neither was kept.
 
-**After** (``signoff sim`` of the thd bench at each corner, 5 samples, integrator 1 extracted):
+**After** (whole run of the commit that made the thd bench faster, note 60; integrator 1
+extracted, 5 samples a corner):
 
-| corner | nominal | samples at VCM | samples at VCM -/+ 50 mV |
+| corner | nominal | samples at VCM | samples at VCM - 50 mV and + 50 mV |
 |---|---|---|---|
-| tt | -68.1 dB | -66.16 to -60.19 dB | -71.91 to -56.76 dB |
-| slow_cold | -74.3 dB | -65.82 to -58.25 dB | -69.35 to -56.52 dB |
-| fast_hot | -68.2 dB | -66.43 to -62.36 dB | -70.28 to -56.88 dB |
+| tt | -68.10 dB | -66.16 to -60.19 dB | |
+| slow_cold | -74.27 dB | -65.82 to -58.26 dB | -69.13 to -56.36 dB (nominal -65.04 and -63.67) |
+| fast_hot | -68.16 dB | -66.43 to -62.36 dB | |
 
-The worst runs at the ends of the input range are third harmonic at VCM + 50 mV. The scratch runs
-above were not kept.
+The worst run, -56.36 dB at VCM - 50 mV (sample 2), is second harmonic (-57.08 dB, third
+-64.68 dB). The rows take the input's common-mode ends at slow_cold only; signoff sim runs of the
+earlier thd bench at the same ends at tt and fast_hot gave -56.76 and -56.88 dB at worst, third harmonic at
+VCM + 50 mV. The scratch runs above were not kept.
