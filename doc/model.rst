@@ -26,9 +26,10 @@ ground follows
 
 with a2 and a3 kept as square and cubic in the parameters. The a2 term is not analytic at v = 0. It comes from the devices' mobility, which depends on the
 gate's drive from whichever terminal is the source, and the source changes sides as v changes
-sign. The block run sweeps six quads on taps 0 to 63 with their outputs at VCM, and the odd
+sign; a device drawn as a chain of eight short segments has about a quarter of the term that two
+long halves gave. The block run sweeps six quads on taps 0 to 63 with their outputs at VCM, and the odd
 part of the current over v, from 40 to 300 mV, is fitted as a quadratic in |v|: at tt,
-a2 = -0.048/V and a3 = -0.082/V^2, and the fit's G agrees with the quad's small-signal G of an
+a2 = -0.012/V and a3 = -0.111/V^2 (``make model`` on commit 0164c8c), and the fit's G agrees with the quad's small-signal G of an
 ac run within 0.04%. uCox is fitted as u0 (1 + s dV), r as a + b/dV, and a2 and a3 are the
 means over codes 32, 40 and 48, the codes in use at the three corners. Each terminal also
 carries the gate capacitance of its two devices, Ct, from an ac run.
@@ -92,8 +93,9 @@ ramp, when the bias's trim loop still holds the taps up to 0.5% under DC at slow
 Distortion. The biquad is run in time with ideal integrators and the quads' law, and THD is
 the harmonic sum from the output's spectrum. For a quad input v = V sin(wt), the third harmonic
 of the current is G (a2 8 V^2 / (15 pi) + a3 V^3 / 4), so the a2 term's THD rises 6 dB for each
-doubling of the amplitude and the a3 term's 12 dB. The a2 term sets THD up to about 500 mVpp,
-and the a3 term above. The input and feedback quads' third harmonics nearly cancel, since at
+doubling of the amplitude and the a3 term's 12 dB. With the parameters at tt the model's THD
+rises 9.0 dB from 100 to 200 mVpp and 11.1 dB from 400 to 800 mVpp, so the a3 term sets it at
+the rows' 400 mVpp. The input and feedback quads' third harmonics nearly cancel, since at
 20 kHz the output follows the input within 8 degrees.
 
 Mismatch. Every figure is the matching constant that ngspice draws here, from the global
@@ -152,16 +154,16 @@ still recovering from the integrate cycle, and the storage's kick then moves it 
 Agreement
 ---------
 
-The model bench at each corner through ``signoff sim`` (schematic, integrator 1 extracted), with
-the master's tap and window of the section above (runs outside CI, not kept), gives:
+The model bench at each corner in ``make model`` on commit 0164c8c (doc/model/records.rst;
+schematic, integrator 1 extracted) gives:
 
 =========  ==========  ===========  ===============  ================  ==============
 corner     model code  transistor   model corner     transistor        trim error
                        code         (kHz)            corner (kHz)      (%)
 =========  ==========  ===========  ===============  ================  ==============
-tt         37          37           201.91           202.30            0.193
-slow_cold  30          30           198.81           198.68            0.063
-fast_hot   45          45           201.33           201.52            0.094
+tt         36          36           197.47           198.07            0.304
+slow_cold  31          31           201.06           201.77            0.355
+fast_hot   45          45           200.93           201.65            0.355
 =========  ==========  ===========  ===============  ================  ==============
 
 The last three trials' margins, (Vo - Vb)/Vb in %, transistors against model:
@@ -169,41 +171,38 @@ The last three trials' margins, (Vo - Vb)/Vb in %, transistors against model:
 =========  =================  =================  =================
 corner     trial 3            trial 4            trial 5
 =========  =================  =================  =================
-tt         -2.029 / -1.979    1.745 / 1.738      -0.197 / -0.147
-slow_cold  -5.345 / -5.478    -1.529 / -1.705    0.347 / 0.194
-fast_hot   -2.810 / -2.847    1.037 / 0.951      -0.866 / -0.895
+tt         -1.817 / -1.780    1.947 / 1.938      0.011 / 0.054
+slow_cold  -5.793 / -5.787    -2.017 / -2.052    -0.161 / -0.148
+fast_hot   -2.098 / -2.055    1.765 / 1.750      -0.146 / -0.106
 =========  =================  =================  =================
 
-At tt and fast_hot the model follows the transistors within 0.09%. At slow_cold it sits 0.13 to
-0.18% low in every trial. Its dV follows the search's within 0.05% in trials 1 to 5 there, and
-Va and Vb in the search are both about 0.08% under the block run's, which cancels in the decision,
-so the rest is not yet placed. The window deck measures the ramp at code 37 only, and the trials
-at slow_cold run on codes 16 to 31.
+The model follows the transistors' trial margins within 0.05% at all three corners, and
+code_difference is 0 at all three. Its corner at the code found lies 0.30 to 0.36% under the
+transistors'. That error is in the filter's corner, not in the search. The transistors see
+integrator 1 extracted and the model does not: at tt the schematic gave 201.10 kHz at code 37
+against 201.65 kHz extracted (model bench through ``signoff sim --schematic``, before the quads'
+|v| term and their segments). The model also takes integrator 2's op-amp load for both
+integrators, and it holds the quads' common mode on VCM, where integrator 1's CMFB now holds its
+virtual grounds 5.0, 9.5 and -0.1 mV off VCM at tt, slow_cold and fast_hot in the extracted layout
+(note 58 in the design notes). No run has yet separated these. The parameters in model/params come
+from the same ``make model``.
 
-code_difference is 0 at all three. The records of the last ``make model`` (commit ff5472a)
-predate the quads' |v| term and show 0.57, 0.35 and 0.73%. The v^2 fit then lost the |v| term
-to a G 0.35% low at every code (note 50 in the design notes), which took the filter's corner
-down with it. What is left at tt is mostly integrator 1's layout, which the transistors see
-extracted and the model does not: at tt the schematic gave 201.10 kHz at code 37 against
-201.65 kHz extracted (model bench through ``signoff sim --schematic``, before the |v| term). The
-model also takes integrator 2's op-amp load for both integrators. The parameters in model/params
-come from the runs above, after those records.
-
-THD at tt, the model at code 37 (parameters of the model bench on the commit that added the quads' |v| term) against the thd bench on
-the transistors in the records (schematic, integrator 1 extracted):
+THD at tt, the model at its trimmed code 36 against the thd bench on the transistors at the code
+nearest 200 kHz, 37 (``make model`` on commit 0164c8c; schematic, integrator 1 extracted):
 
 ===========  ==========  ===============
 output mVpp  model (dB)  transistors (dB)
 ===========  ==========  ===============
-100          -74.5       -73.9
-400          -59.9       -60.7
-1000         -47.9       -46.5
+100          -83.2       -83.6
+400          -64.1       -68.1
+1000         -49.3       -44.6
 ===========  ==========  ===============
 
-Both rise about 6.6 dB per doubling from 100 to 400 mVpp, which is the |v| term. With the v^2
-term alone the model gave -85.3 dB at 100 mVpp. At 400 mVpp the model gives -59.6 dB at
-slow_cold and -59.1 dB at fast_hot. At fast_hot a3 changes sign (+0.081/V^2), and the model's THD
-at 1 Vpp is -55.5 dB.
+The two agree at 100 mVpp. From there the transistors rise 15.5 dB to 400 mVpp and 23.6 dB on
+to 1000 mVpp, the model 19.0 and 14.9 dB, so the model reads 4.0 dB high at 400 mVpp and 4.7 dB
+low at 1000 mVpp. The law is fitted on quad voltages up to 300 mV; the difference is not placed
+yet. At 400 mVpp the model gives -64.4 dB at slow_cold and -65.6 dB at fast_hot, where
+a2 is +0.005/V and a3 -0.143/V^2.
 
 Trim yield
 ----------
@@ -213,21 +212,18 @@ apart, more than by the error between master and filter. The first yield run dre
 quads, capacitors and comparator, and every instance landed on the nominal code (note 40 in the
 design notes). I_S and the tap string are common to master and filter, and with those drawn,
 the 200 instances a corner of ``make model`` (doc/model/records.rst, seed 2026) spread with a
-sigma of 0.72% at tt, 0.73% at slow_cold and 0.60% at fast_hot, all within 194 to 206 kHz.
+sigma of 0.71% at tt, 0.86% at slow_cold and 0.68% at fast_hot, all within 194 to 206 kHz.
 
 The datasheet sets them beside the five transistor mismatch samples a corner of the whole run it
-names. In the runs of commits 37ac7e0, 2b2c36e and 3b5e69e, which gave the same corners (cal bench,
-schematic with integrator 1 extracted), the
-model's mean lies 0.50% above the samples' mean at tt, 0.53% above at slow_cold and 0.08% below
-at fast_hot, while the samples' own mean lies within 0.32% of the transistors' corner without
-mismatch. An earlier run (commit 3273066) had the model 0.7 to 1.3% below. Sample N takes seed N
-at every corner (``.option seed`` in each sample's header), so the five samples are five draws,
-and their mean has a standard error of about 0.3%. We state the offset and do not correct for it.
+names. In the run that it names now (cal bench, schematic with integrator 1 extracted) the
+model's mean lies 0.30% below the samples' mean at tt, 0.13% below at slow_cold and 0.47% below
+at fast_hot, and the samples' own mean lies 0.82% above the transistors' corner without mismatch
+at tt and 0.77% and 0.72% below it at slow_cold and fast_hot. Sample N takes seed N at every
+corner (``.option seed`` in each sample's header), so the five samples are five draws, and their
+mean has a standard error of about 0.3%. We state the offset and do not correct for it.
 
-The samples spread wider than the instances, and that we do not explain. At fast_hot two of the
-five lie above all 200 instances and one below all but one, and at tt and slow_cold sample 2
-lies under 99% of the instances. The samples spread from 196.04 to 203.74 kHz over the three
-corners. The model does not draw the master op-amp's offset left after auto-zero or the ladder's
+The samples lie within the instances' spread at each corner, from 197.59 to 201.64 kHz over the
+three. The model does not draw the master op-amp's offset left after auto-zero or the ladder's
 resistors, and both grew against Vb when Va was halved (design note on the trim threshold's
 attempts); the comparator's 0.18 mV offset is drawn. A yield figure from the model is therefore
 optimistic until those parts are drawn, and the trim_mismatch row of the whole run is the check.
