@@ -26,27 +26,27 @@ SystemVerilog, and the code it finds sets the control voltage VC1 of every quad 
 ## Results
 
 <!-- results table: written by tools/tables.py from the last whole signoff run -->
-From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 17:52 UTC on commit 3b5e69e, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 10:20 UTC on commit ffb5e29, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
-| trim_typical | at least 194, at most 206 | 198.44 | kHz | tt | 198.44 | 198.44 | met on the schematic |
-| trim | at least 194, at most 206 | 198.44 | kHz | tt | 198.44 | 201.52 | met on the schematic |
-| trim_mismatch | at least 194, at most 206 | 196.04 | kHz | slow_cold sample 2 | 196.04 | 203.74 | met on the schematic |
+| trim_typical | at least 194, at most 206 | 198.07 | kHz | tt | 198.07 | 198.07 | met on the schematic |
+| trim | at least 194, at most 206 | 198.07 | kHz | tt | 198.07 | 201.77 | met on the schematic |
+| trim_mismatch | at least 194, at most 206 | 197.59 | kHz | tt sample 5 | 197.59 | 201.64 | met on the schematic |
 | cal_cycles | at most 32 | 30 | cycles | tt | 30 | 30 | met on the schematic |
-| untrimmed | no limit | 183.74 | kHz | tt | 157.23 | 206.48 | measured on the schematic (stretch) |
-| drift_hot | no limit | -14.499 | % | tt | -27.378 | 0 | measured on the schematic (stretch) |
-| range_low | at most 190 | 110.85 | kHz | slow_cold | 84.549 | 110.85 | met on the schematic |
-| range_high | at least 210 | 282.51 | kHz | fast_hot | 282.51 | 370.26 | met on the schematic |
-| thd | at most -54 | -59.57 | dB | fast_hot | -60.47 | -59.57 | met on the schematic |
-| thd_stretch | at most -62 | -60.47 | dB | tt | -60.47 | -60.47 | missed on the schematic (stretch) |
-| noise | at most 150 | 125.27 | uVrms | fast_hot temp=125 | 109.64 | 125.27 | met on the schematic |
-| noise_stretch | at most 100 | 125.27 | uVrms | fast_hot temp=125 | 109.64 | 125.27 | missed on the schematic (stretch) |
-| pm_differential | at least 55 | 63.08 | deg | fast_hot | 63.08 | 91.79 | met on the schematic |
-| pm_common | at least 50 | 61.48 | deg | fast_hot | 61.48 | 69.49 | met on the schematic |
-| startup | at most 10 | 6.139 | us | slow_cold | 0 | 6.139 | met on the schematic |
-| idd | at most 700 | 611.77 | uA | tt | 611.77 | 611.77 | met on the schematic |
-| model_agreement | at most 2 | 0.114 | % | tt | 0.06 | 0.114 | met on the schematic |
+| untrimmed | no limit | 183.43 | kHz | tt | 157.38 | 205.68 | measured on the schematic (stretch) |
+| drift_hot | no limit | -14.435 | % | tt | -27.354 | 0 | measured on the schematic (stretch) |
+| range_low | at most 190 | 110.53 | kHz | slow_cold | 84.616 | 110.53 | met on the schematic |
+| range_high | at least 210 | 282.51 | kHz | fast_hot | 282.51 | 368.14 | met on the schematic |
+| thd | at most -54 | -68.1 | dB | tt | -74.27 | -68.1 | met on the schematic |
+| thd_stretch | at most -62 | -68.1 | dB | tt | -68.1 | -68.1 | met on the schematic (stretch) |
+| noise | at most 150 | 123.38 | uVrms | fast_hot temp=125 | 106.89 | 123.38 | met on the schematic |
+| noise_stretch | at most 100 | 123.38 | uVrms | fast_hot temp=125 | 106.89 | 123.38 | missed on the schematic (stretch) |
+| pm_differential | at least 55 | 69.58 | deg | fast_hot | 69.58 | 92.78 | met on the schematic |
+| pm_common | at least 50 | 61.47 | deg | fast_hot | 61.47 | 69.5 | met on the schematic |
+| startup | at most 10 | 6.161 | us | slow_cold | 0 | 6.161 | met on the schematic |
+| idd | at most 700 | 611.81 | uA | tt | 611.81 | 611.81 | met on the schematic |
+| model_agreement | at most 2 | 0.355 | % | slow_cold | 0.304 | 0.355 | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | flow_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -64,23 +64,25 @@ From the whole `signoff run signoff/pontune.toml` that ended 2026-12-25 17:52 UT
 | mode_settle | at most 20 |  | us |  |  |  | not measured (pending) |
 | idd_modes | at most 700 |  | uA |  |  |  | not measured (pending) |
 | string_headroom_hot | at least 0 | 14.537 | mV | slow_cold temp=125 | 14.537 | 14.537 | met on the schematic |
-| thd_drive | at least 396, at most 404 | 399.52 | mVpp | tt | 399.52 | 399.63 | met on the schematic |
+| thd_drive | at least 396, at most 404 | 400.73 | mVpp | slow_cold | 400.14 | 400.73 | met on the schematic |
 | recal_repeat | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| thd_input_cm | at most -54 | -55.56 | dB | slow_cold input_cm_offset=-0.05 | -60.99 | -55.56 | met on the schematic |
-| trim_threshold | at least 201, at most 203 | 202.6 | kHz | fast_hot | 201.48 | 202.6 | met on the schematic |
-| idd_busy | no limit | 4331.7 | uA | tt | 3251 | 5651.8 | measured on the schematic (stretch) |
-| code_settle_full_scale | no limit | 9.512 | us | tt | 8.572 | 10.892 | measured on the schematic (stretch) |
-| code_settle_one_code | no limit | 2.292 | us | tt | 2.092 | 2.592 | measured on the schematic (stretch) |
+| thd_input_cm | at most -54 | -63.67 | dB | slow_cold input_cm_offset=0.05 | -65.04 | -63.67 | met on the schematic |
+| thd_mismatch | at most -54 | -58.26 | dB | slow_cold sample 2 | -66.43 | -58.26 | met on the schematic |
+| thd_input_cm_mismatch | at most -54 | -56.36 | dB | slow_cold input_cm_offset=-0.05 sample 2 | -69.13 | -56.36 | met on the schematic |
+| trim_threshold | at least 201, at most 203 | 201.78 | kHz | tt | 201.78 | 201.96 | met on the schematic |
+| idd_busy | no limit | 4332.2 | uA | tt | 3252.7 | 5651.5 | measured on the schematic (stretch) |
+| code_settle_full_scale | no limit | 9.512 | us | tt | 8.512 | 10.932 | measured on the schematic (stretch) |
+| code_settle_one_code | no limit | 2.292 | us | tt | 2.072 | 2.592 | measured on the schematic (stretch) |
 | code_delay | no limit | 2.4 | ns | tt | 2.4 | 2.4 | measured on the schematic (stretch) |
 | model_code | at least 0, at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| supply_shift | at least -0.5, at most 0.5 | 0.2984 | % | slow_cold | -0.2106 | 0.2984 | met on the schematic |
-| master_start | at most 3 | 1.7003 | us | fast_hot | 1.4014 | 1.7003 | met on the schematic |
+| supply_shift | at least -0.5, at most 0.5 | -0.2125 | % | fast_hot | -0.2125 | 0.1007 | met on the schematic |
+| master_start | at most 3 | 1.7008 | us | fast_hot | 1.4025 | 1.7008 | met on the schematic |
 
-From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-25 17:35 UTC on commit 3b5e69e, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-26 10:20 UTC on commit ffb5e29, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
-| pm_differential | at least 55 | 75.14 | deg | fast_hot | 75.14 | 91.54 | met |
+| pm_differential | at least 55 | 81.34 | deg | fast_hot | 81.34 | 92.44 | met |
 <!-- end of results table -->
 
 ## Calibration
