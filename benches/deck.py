@@ -161,10 +161,21 @@ CODE_STEP = 1.02
 LAST_CODE = 63
 
 
-def nearest_search(corner_of, target_khz=200.0, start=32):
+# A swept code lies within this share of a code step of the target: it is the nearest code, since
+# its neighbour towards the target lies at least 1 - DECISIVE steps away.
+DECISIVE = 0.4
+
+
+def nearest_search(corner_of, target_khz=200.0, start=32, step_of=None):
     """The code whose corner lies nearest the target, on a code map that rises by about CODE_STEP a
     code: one sweep at start, a guess from that step, then a walk to the two codes around the
-    target. Returns the code, its corner and every corner swept."""
+    target. Returns the code, its corner and every corner swept.
+
+    step_of(code), where given, is the ratio of the corners of code + 1 and code that the model
+    predicts (within 1% of the step of the transistors' at the three corners). The search then
+    jumps on those steps, and a swept code within DECISIVE of a step of the target needs no
+    sweep of its neighbour.
+    """
     corners = {}
 
     def at(code):
@@ -173,6 +184,24 @@ def nearest_search(corner_of, target_khz=200.0, start=32):
             if not math.isfinite(corners[code]) or corners[code] <= 0:
                 raise BenchError(f"code {code} gave a corner of {corners[code]}")
         return corners[code]
+
+    if step_of is not None:
+        code = start
+        for _ in range(3):
+            toward = code + 1 if at(code) < target_khz else code - 1
+            if not 0 <= toward <= LAST_CODE:
+                break
+            ratio = step_of(min(code, toward))
+            if not math.isfinite(ratio) or ratio <= 1:
+                raise BenchError(f"the model's corner does not rise from code {min(code, toward)} to {min(code, toward) + 1}")
+            steps = math.log(target_khz / at(code)) / math.log(ratio)
+            if abs(steps) <= DECISIVE:
+                return code, corners[code], corners
+            following = min(LAST_CODE, max(0, code + round(steps)))
+            if following == code:
+                break
+            code = following
+        start = code
 
     guess = start + round(math.log(target_khz / at(start)) / math.log(CODE_STEP))
     code = min(LAST_CODE, max(0, guess))
@@ -190,26 +219,32 @@ def nearest_search(corner_of, target_khz=200.0, start=32):
     return code, corners[code], corners
 
 
-def model_start(target_khz=200.0):
-    """The code whose corner the model puts nearest the target at this run's corner, where the
-    search starts. The model's parameters of the three named corners land within a code or two of
-    the transistors'; at another corner the search starts at mid-scale. The start sets how many
-    sweeps the search takes, never the code that it finds."""
+def model_map():
+    """The model's corner at every code at this run's corner, in kHz, from its parameters in
+    model/params; None at a corner that has none. The search starts at the model's code nearest
+    its target and jumps on the model's steps, which sets how many sweeps it takes, never the
+    code that it finds."""
     from model.pontune import CODES, ModelError, Parameters, corner_hz
 
     path = ROOT / "model" / "params" / f"{environment()['corner']}.json"
     if not path.is_file():
-        return CODES // 2
+        return None
     try:
         p = Parameters.load(path)
     except ModelError as error:
         raise BenchError(f"the model's parameters: {error}") from None
-    return min(range(CODES), key=lambda code: abs(corner_hz(p, code) / 1e3 - target_khz))
+    return [corner_hz(p, code) / 1e3 for code in range(CODES)]
 
 
 def nearest_code(target_khz=200.0, cm_offset=0.0):
-    """The code whose corner lies nearest the target, from ac sweeps of the filter (two to four),
+    """The code whose corner lies nearest the target, from ac sweeps of the filter (one to four),
     with the input's common mode cm_offset off VCM."""
+    mapped = model_map()
+    if mapped is None:
+        start, step_of = 32, None
+    else:
+        start = min(range(len(mapped)), key=lambda one: abs(mapped[one] - target_khz))
+        step_of = lambda one: mapped[one + 1] / mapped[one]  # noqa: E731
     code, corner, _ = nearest_search(lambda one: corner_khz(one, f"search_{one}", cm_offset=cm_offset), target_khz,
-                                     start=model_start(target_khz))
+                                     start=start, step_of=step_of)
     return code, corner

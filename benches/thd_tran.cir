@@ -30,8 +30,8 @@ xdut INP INN OUTP OUTN VCM IREF FC5 FC4 FC3 FC2 FC1 FC0 MC MC MC MC MC MC BUSY R
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 
-* 500 steps a period of the tone: a 50 ns limit gives the same harmonics to 0.01 dB at tt
-.tran 20n 70u 0 100n
+* 250 steps a period of the tone: a 50 ns limit gives the same THD to 0.01 dB at tt
+.tran 20n 70u 0 200n
 
 .control
 set num_threads=1

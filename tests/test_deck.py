@@ -81,3 +81,41 @@ def test_run_trials_runs_again_at_the_sign_off_tolerance_only_on_a_wrong_decisio
 def test_run_trials_refuses_a_deck_without_the_coarse_tolerance():
     with pytest.raises(BenchError):
         deck.run_trials("cal", "* deck\nrun\n", lambda: [])
+
+
+def model_steps(step):
+    return lambda code: step
+
+
+@pytest.mark.parametrize("at_zero, start", [(100.0, 35), (100.0, 33), (100.0, 38), (90.0, 40), (60.0, 61), (250.0, 2)])
+def test_nearest_search_on_the_model_steps_finds_the_nearest_code(at_zero, start):
+    corner_of = code_map(at_zero, step=1.0194)
+    best = min(range(64), key=lambda one: abs(corner_of(one) - 200.0))
+    code, corner, swept = deck.nearest_search(corner_of, start=start, step_of=model_steps(1.0193))
+    assert code == best
+    assert corner == pytest.approx(corner_of(best))
+    assert len(swept) <= 4
+
+
+def test_nearest_search_on_the_model_steps_takes_one_sweep_at_a_decisive_start():
+    # code 35 lies 0.1 step under 200 kHz, so its neighbour needs no sweep
+    corner_of = lambda code: 200.0 * 1.02 ** (code - 35.1)  # noqa: E731
+    code, _, swept = deck.nearest_search(corner_of, start=35, step_of=model_steps(1.02))
+    assert (code, sorted(swept)) == (35, [35])
+    # two codes off, one jump and no neighbour
+    code, _, swept = deck.nearest_search(corner_of, start=33, step_of=model_steps(1.02))
+    assert (code, sorted(swept)) == (35, [33, 35])
+
+
+@pytest.mark.parametrize("offset, expected", [(0.45, 35), (0.55, 36), (-0.45, 35), (-0.55, 34)])
+def test_nearest_search_on_the_model_steps_sweeps_the_neighbour_near_half_a_step(offset, expected):
+    # the target lies 0.45 or 0.55 of a step above or below code 35: both neighbours' sides are swept
+    corner_of = lambda code: 200.0 * 1.02 ** (code - 35 - offset)  # noqa: E731
+    code, _, swept = deck.nearest_search(corner_of, start=35, step_of=model_steps(1.02))
+    assert code == expected
+    assert len(swept) >= 2
+
+
+def test_nearest_search_refuses_a_model_map_that_does_not_rise():
+    with pytest.raises(BenchError):
+        deck.nearest_search(code_map(100.0), start=35, step_of=model_steps(0.99))

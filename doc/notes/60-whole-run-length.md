@@ -16,12 +16,16 @@ as before, made each iteration dearer: an operating point 48% slower, the stab b
 **Fix**, the benches' own numerics, every circuit as it was:
 
 - thd: one whole period of the tone after 20 us (18 time constants of the filter's poles) with a
-  100 ns step limit, in place of two periods after 50 us with 50 ns. At tt: -68.105 dB either way,
-  output 400.298 against 400.302 mVpp, 28 s against 64 s alone.
+  200 ns step limit, in place of two periods after 50 us with 50 ns. At tt: -68.097 dB against
+  -68.105 dB (-68.104 dB with 100 ns), output 400.28 against 400.30 mVpp, 23 s against 64 s alone.
 - The nearest-code search sweeps at the run's own input common mode, so the drive is set from the
-  gain that the run sees, and it starts at the code that the model's parameters of the corner put
-  nearest 200 kHz: two sweeps, or three, where it took three or four. The code found is the one
-  nearest 200 kHz either way; at the common-mode ends it is now the one nearest at that common mode.
+  gain that the run sees. It starts at the code that the model's parameters of the corner put
+  nearest 200 kHz and jumps on the model's steps between codes, which lie within 1% of the
+  transistors' steps at the three corners; a swept code within 0.4 of a step of 200 kHz needs no
+  sweep of its neighbour. One to three sweeps, where it took three or four. The code found is
+  the one nearest 200 kHz either way; at the common-mode ends it is now the one nearest at that
+  common mode. The thd bench's five samples at slow_cold, VCM - 50 mV, gave the same codes and THD
+  within 0.01 dB with the 200 ns limit and the jumps as with 100 ns and the walk.
 - stab: each master phase's operating point is found once in a deck of its own and written with
   wrnodev, and its analyses start from it as a nodeset, which takes them 7 or so iterations. At tt
   alone 115 s against 340 s; every T the same to nine digits, and the reset loop's differential
