@@ -34,6 +34,11 @@ as before, made each iteration dearer: an operating point 48% slower, the stab b
 Tried and not taken: KLU as the linear solver (its pivoting took the stab bench's operating points
 from 14,756 to 37,192 iterations), and gmin and source stepping settings (at best 5% fewer iterations).
 
-**After.** The whole run of the commit that brought these took 27.7 minutes: 1344 s of spec, 315 s
-of faults. Its spec runs took 10,496 s between them, 5,439 s of it the 18 calibration runs, two
-of which ran their transient twice (note 59).
+**After.** The whole run with the first form of these (the thd transient at a 100 ns limit, the
+search from the model's code without its steps) took 27.7 minutes: 1344 s of spec, 315 s of
+faults, 170 CPU-minutes. Its spec runs took 10,496 s between them, 5,439 s of it the
+18 calibration runs, two of which ran their transient twice (note 59). The same benches took 32.7
+minutes (222 CPU-minutes) in the next whole run, and CI from a fresh clone 34.6 minutes (210); with
+the model's steps and the 200 ns limit CI took 38.0 minutes (255 CPU-minutes). The machine's speed
+moved by that much between runs. In every run the planted faults ran together, each fault's
+corners two at a time, so the faults took two rounds of the model bench: 300 to 520 s.
