@@ -4,7 +4,9 @@ filter integrators and the master in both phases, then the phase margins from st
 Each of the 16 ac analyses starts from the operating point, which costs ngspice thousands of Newton
 iterations from its own start and a few from a nodeset at the answer. So each master phase's
 operating point is found once, in a deck of its own, written with wrnodev, and given to that
-phase's analyses as a nodeset; their T is the same to nine digits as from their own start.
+phase's analyses as a nodeset. In the integrating phase T is the same to nine digits as from each
+analysis's own start; in reset, whose operating point comes from a transient from rest either way,
+the loop's differential margin moved by 0.06 deg at tt.
 """
 
 import sys
