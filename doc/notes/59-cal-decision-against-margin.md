@@ -15,8 +15,8 @@ sample with the earlier two-segment quads decided right at 1e-3; which draw a se
 device moves with the number of devices, so the new draws met the weakness, which the bench had
 always had.
 
-**What was tried**, the cal deck of fast_hot sample 2 (power-up calibration, 48.5 us), four runs
-sharing the machine:
+**What was tried**, scratch copies of the cal deck of fast_hot sample 2 (power-up calibration,
+48.5 us, not kept), four runs sharing the machine:
 
 | setting | accepted points | time | trial 2 | code |
 |---|---|---|---|---|

@@ -13,7 +13,8 @@ as before, made each iteration dearer: an operating point 48% slower, the stab b
 13%. The stab bench found the same operating point 16 times, once for each ac analysis: 96% of its
 340 s at tt alone. Its fault run (miller_zero_resistor) repeats it at every corner.
 
-**Fix**, the benches' own numerics, every circuit as it was:
+**Fix**, the benches' own numerics, every circuit as it was (the figures below are from scratch
+copies of the benches' decks and from signoff sim runs, not kept):
 
 - thd: one whole period of the tone after 20 us (18 time constants of the filter's poles) with a
   200 ns step limit, in place of two periods after 50 us with 50 ns. At tt: -68.097 dB against
@@ -39,6 +40,7 @@ search from the model's code without its steps) took 27.7 minutes: 1344 s of spe
 faults, 170 CPU-minutes. Its spec runs took 10,496 s between them, 5,439 s of it the
 18 calibration runs, two of which ran their transient twice (note 59). The same benches took 32.7
 minutes (222 CPU-minutes) in the next whole run, and CI from a fresh clone 34.6 minutes (210); with
-the model's steps and the 200 ns limit CI took 38.0 minutes (255 CPU-minutes). The machine's speed
-moved by that much between runs. In every run the planted faults ran together, each fault's
+the model's steps and the 200 ns limit CI took 38.0 minutes (255 CPU-minutes), and 27.3 minutes
+(181 CPU-minutes: 1317 s of spec, 280 s of faults) on the next commit. The machine's speed moved
+by that much between runs. In every run the planted faults ran together, each fault's
 corners two at a time, so the faults took two rounds of the model bench: 300 to 520 s.
