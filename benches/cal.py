@@ -62,9 +62,7 @@ def every_trial(count, vdd):
 
 def power_up_trials(code):
     """(trial code, margin) of the power-up calibration's six trials, read from the transient."""
-    vdd = float(deck.environment()["vdd"])
-    columns = measure.read_columns(Path(deck.environment()["dir"]) / "cal_tran.txt", 10)
-    trials = measure.trial_margins(columns[0], columns[3], columns[5], columns[7], columns[9], vdd)
+    trials = every_trial(6, float(deck.environment()["vdd"]))
     codes, found = measure.search_codes([high for _, high in trials])
     if found != code:
         raise deck.BenchError(f"the trials' decisions give code {found}, the CODE pins read {code}")

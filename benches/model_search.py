@@ -87,10 +87,7 @@ def search():
 
     def margins():
         time, _, _, vo, _, vb, _, strobe, _, decision = measure.read_columns(path, 10)
-        trials = measure.trial_values(time, vo, vb, strobe, decision, vdd, count=BITS, taken=STORAGE_TIME)
-        if any(reference <= 0 for _, reference, _ in trials):
-            raise deck.BenchError(f"{path}: Vb is not positive at a strobe")
-        return [((output - reference) / reference, high) for output, reference, high in trials]
+        return measure.trial_margins(time, vo, vb, strobe, decision, vdd, count=BITS, taken=STORAGE_TIME)
 
     values, fine = deck.run_trials("model_search", deck.compose("model_search.cir", levels=["master"]), margins, minutes=10)
     print(f"fine_step_runs = {fine}")

@@ -191,10 +191,10 @@ def trial_values(time, vo, vb, strobe, decision, vdd, count=6, taken=130e-9, dec
     return trials
 
 
-def trial_margins(time, vo, vb, strobe, decision, vdd, count=6):
-    """(Vo - Vb)/Vb of the first count trials where the comparator takes them, and each decision."""
+def trial_margins(time, vo, vb, strobe, decision, vdd, count=6, taken=130e-9):
+    """(Vo - Vb)/Vb of the first count trials, taken after each strobe, and each decision."""
     margins = []
-    for output, reference, high in trial_values(time, vo, vb, strobe, decision, vdd, count):
+    for output, reference, high in trial_values(time, vo, vb, strobe, decision, vdd, count, taken=taken):
         if reference <= 0:
             raise MeasureError("Vb is not positive at a strobe")
         margins.append(((output - reference) / reference, high))

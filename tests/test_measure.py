@@ -296,3 +296,15 @@ def test_against_margin_takes_its_bound():
         measure.against_margin([(0.5, True)], least=1.5)
     with pytest.raises(MeasureError):
         measure.against_margin([(float("nan"), True)])
+
+
+def test_trial_margins_are_taken_where_asked():
+    # Vo is kicked 2 mV up 60 ns after each strobe: a margin taken at 130 ns holds the kick, one taken before the strobe does not
+    time, vo, vb, strobe, decision = calibration_waveform([0.1] * 6, [True] * 6)
+    vo = vo.copy()
+    for edge in 1e-6 + 4e-6 * np.arange(6) + 3.5e-6:
+        vo[(time >= edge + 60e-9) & (time < edge + 0.5e-6)] += 2e-3
+    late = measure.trial_margins(time, vo, vb, strobe, decision, 1.8)
+    early = measure.trial_margins(time, vo, vb, strobe, decision, 1.8, taken=-10e-9)
+    assert [margin for margin, _ in late] == pytest.approx([0.1 + 2e-3 / 0.12] * 6, abs=1e-9)
+    assert [margin for margin, _ in early] == pytest.approx([0.1] * 6, abs=1e-9)
