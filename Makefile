@@ -8,7 +8,7 @@ BENCHES := cal range thd noise stab startup
 CORNERS := tt slow_cold fast_hot
 PARAMS  := $(CORNERS:%=model/params/%.json)
 
-.PHONY: all setup rtl logic-bench tables-logic cal sim tables test model layout flow datasheet signoff clean
+.PHONY: all setup rtl logic-bench tables-logic cal sim tables test model layout flow datasheet signoff crossings clean
 
 all: rtl layout
 
@@ -81,6 +81,11 @@ datasheet: setup
 model: setup rtl layout
 	$(PYTHON) tools/model_records.py
 	$(MAKE) tables-logic
+
+# the stab_codes bench at all 20 crossings of process, passives, supply and temperature, too long
+# for CI, into doc/records/stab_crossings.rst
+crossings: setup rtl layout
+	$(PYTHON) tools/crossings.py -j 4
 
 clean:
 	rm -rf $(BUILD)

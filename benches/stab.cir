@@ -1,4 +1,4 @@
-pontune op-amp loop stability, on the core itself: both filter integrators and the master in both phases
+pontune op-amp loop stability, on the core itself: both filter integrators and the master, at the breaks as ports
 vsup VDD 0 {vdd}
 vss VSS 0 0
 
@@ -11,40 +11,31 @@ evcm CMREF 0 VCM 0 1
 rinp CMREF INP 1k
 rinn CMREF INN 1k
 
-* filter and master at code 36, the typical trim; master awake and comparator sampling, as in
-* the reset and integrate cycles of a trial
-vfc5 FC5 0 {vdd}
-vfc4 FC4 0 0
-vfc3 FC3 0 0
-vfc2 FC2 0 {vdd}
-vfc1 FC1 0 0
-vfc0 FC0 0 0
-vmc5 MC5 0 {vdd}
-vmc4 MC4 0 0
-vmc3 MC3 0 0
-vmc2 MC2 0 {vdd}
-vmc1 MC1 0 0
-vmc0 MC0 0 0
-vbusy BUSY 0 {vdd}
-* master phase: 0 integrates (RST low, INT high), 1 resets and auto-zeroes
+* filter code fc5..fc0 and master code mc5..mc0, one 0 or 1 a bit; busy 1 wakes the master,
+* comparator and ladder as in a calibration, and 0 leaves them asleep as in normal operation
+vfc5 FC5 0 {vdd*fc5}
+vfc4 FC4 0 {vdd*fc4}
+vfc3 FC3 0 {vdd*fc3}
+vfc2 FC2 0 {vdd*fc2}
+vfc1 FC1 0 {vdd*fc1}
+vfc0 FC0 0 {vdd*fc0}
+vmc5 MC5 0 {vdd*mc5}
+vmc4 MC4 0 {vdd*mc4}
+vmc3 MC3 0 {vdd*mc3}
+vmc2 MC2 0 {vdd*mc2}
+vmc1 MC1 0 {vdd*mc1}
+vmc0 MC0 0 {vdd*mc0}
+vbusy BUSY 0 {vdd*busy}
+* master phase: 0 integrates (RST low, INT high), 1 resets and auto-zeroes, as the logic also
+* holds it while idle
 vphase phase 0 {phase}
 brst RST 0 V = v(VDD)*v(phase)
 bint INT 0 V = v(VDD)*(1-v(phase))
 vstrobe STROBE 0 0
 
-* loop breaks between each op-amp's outputs (drv) and their loads (out), where the top level joins them
-vfilter1p out1p drv1p dc 0 ac 0
-vfilter1n out1n drv1n dc 0 ac 0
-ifilter1p 0 out1p dc 0 ac 0
-ifilter1n 0 out1n dc 0 ac 0
-vfilter2p out2p drv2p dc 0 ac 0
-vfilter2n out2n drv2n dc 0 ac 0
-ifilter2p 0 out2p dc 0 ac 0
-ifilter2n 0 out2n dc 0 ac 0
-vmasterp mop drvmp dc 0 ac 0
-vmastern mon drvmn dc 0 ac 0
-imasterp 0 mop dc 0 ac 0
-imastern 0 mon dc 0 ac 0
+* Loop breaks between each op-amp's outputs (drv) and their loads (out), where the top level joins
+* them: drv1 and out1 of integrator 1, drv2 and out2 of integrator 2, drvm and mo of the master.
+* benches/stab.py adds them, as ports of an sp analysis at some breaks and wires at the others.
 
 xdut INP INN out2p out2n VCM IREF FC5 FC4 FC3 FC2 FC1 FC0 MC5 MC4 MC3 MC2 MC1 MC0 BUSY RST INT STROBE DECISION
 + drv1p drv1n out1p out1n drv2p drv2n drvmp drvmn mop mon VDD VSS pontune_core
@@ -68,5 +59,5 @@ sdcip dcip xdut.xmaster.bn INT 0 dcpath
 sdcin dcin xdut.xmaster.bp INT 0 dcpath
 .model dcpath sw vt=0.8 vh=0.1 ron=1 roff=1e15
 
-* benches/stab.py adds the analyses: Tian's injection at each break, voltage then current,
-* differential then common mode, T written as frequency, real, imaginary to stab_MODE_LOOP.txt
+* benches/stab.py adds the analyses: at each code, an sp sweep whose port admittances go to
+* stab_STATE_BREAK_cCODE.txt

@@ -1,14 +1,32 @@
-"""Loop stability bench: Tian's injection at the break of each op-amp loop on the core itself, both
-filter integrators and the master in both phases, then the phase margins from stab_post.py.
+"""Loop stability bench: Tian's loop gain at the break of each op-amp loop on the core itself, then
+the phase margins, worst over every state and code.
 
-Each of the 16 ac analyses starts from the operating point, which costs ngspice thousands of Newton
-iterations from its own start and a few from a nodeset at the answer. So each master phase's
-operating point is found once, in a deck of its own, written with wrnodev, and given to that
-phase's analyses as a nodeset. In the integrating phase T is the same to nine digits as from each
-analysis's own start; in reset, whose operating point comes from a transient from rest either way,
-the loop's differential margin moved by 0.06 deg at tt.
+usage: stab.py [CODE ...], the codes to run (default 36, the typical trim); the first is the code
+at which each state's operating point is found.
+
+Three states: idle (BUSY low, master, comparator and ladder asleep, as in normal operation), and a
+calibration's two master phases (BUSY high, master integrating or resetting). The filter's two
+loops are taken idle and with the master integrating, since the master and the ladder draw on the
+bias that the filter's op-amps share; the master's loop in both its phases. Filter and master run
+at the same code.
+
+Each break is four ports of an sp analysis, so one sweep gives the port admittances of the
+linearised core with that break open, and measure.port_loop_gain applies Tian's voltage and
+current injections to them. At slow_cold, 125 C, 1.98 V, code 0, this gave integrator 2's loop
+gain within 2e-6 of separate injection sweeps, for one operating point where those take four.
+ngspice's sp analysis slows steeply beyond eight ports (one frequency: 8 ports 1 s, 10 ports 19 s,
+12 ports over 200 s), so each deck makes ports of one break and the others are wires.
+
+Each state's operating point is found first at the first code, in a deck of its own, from
+ngspice's own start or, in reset, from a transient from rest, and written with wrnodev. Each sp
+deck takes it as a nodeset and moves through the codes with alter. The nodeset leaves out the
+code lines, their drivers, the selectors and the selected taps: a nodeset there that disagrees
+with the code sources sent Newton's method into gmin stepping (2089 iterations at tt, code 0)
+where without them it took 10.
 """
 
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -16,84 +34,149 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import deck  # noqa: E402
 from benches import stab_post  # noqa: E402
+from model import measure  # noqa: E402
 
-# loop label, the break's source name, the op-amp's output side (drv) and load side (out) of it
-LOOPS = {
-    "filter1": ("filter1", "drv1", "out1"),
-    "filter2": ("filter2", "drv2", "out2"),
-    "integrate": ("master", "drvm", "mo"),
-    "reset": ("master", "drvm", "mo"),
+# Each break joins an op-amp's outputs (drv) to their loads (out) on both sides, P and N, and the
+# sweep's first frequency: the filter's loop gains are flat below 10 kHz, and the master, which
+# has no DC feedback while it integrates, can cross 1 at a few tens of Hz as well.
+BREAKS = {"filter1": ("drv1", "out1", "10k"), "filter2": ("drv2", "out2", "10k"), "master": ("drvm", "mo", "10")}
+# loop: its break
+LOOPS = {"filter1": "filter1", "filter2": "filter2", "integrate": "master", "reset": "master"}
+# state: BUSY, the master's phase (0 integrates, 1 resets, as the logic also holds it while idle),
+# and the loops taken in it
+STATES = {
+    "idle": (0, 1, ("filter1", "filter2")),
+    "busy": (1, 0, ("filter1", "filter2", "integrate")),
+    "reset": (1, 1, ("reset",)),
 }
-# master phase 0 integrates, 1 resets; the filter's loops are taken once, in phase 0
-PHASES = {0: ("filter1", "filter2", "integrate"), 1: ("reset",)}
 # In reset the master also has a DC solution with its op-amp dead (outputs at VDD, inputs too high
 # for the pair), which Newton's method can find from its own start. Its operating point is taken
 # from 20 us of transient from rest instead, as the circuit reaches it after wake.
-FROM_REST = {0: "", 1: "optran 0 0 0 100n 20u 0\n"}
-MODES = (("dm", 180, -1), ("cm", 0, 1))
+FROM_REST = {"idle": "", "busy": "", "reset": "optran 0 0 0 100n 20u 0\n"}
+MODES = ("dm", "cm")
+# nodes that follow the code: code lines, their drivers, the selectors' lines and switches, the taps
+CODE_NODES = re.compile(r"^\.nodeset v\(([fm]c\d|xdut\.xd[fm]c\d\..*|xdut\.s[fm]b?\d|xdut\.xsel[fm]\..*|xdut\.vc1[fm])\)")
+
+
+def codes():
+    try:
+        chosen = [int(word) for word in sys.argv[1:]] or [36]
+    except ValueError:
+        raise deck.BenchError(f"codes are whole numbers: {' '.join(sys.argv[1:])}") from None
+    for code in chosen:
+        deck.bits(code)
+    if len(set(chosen)) != len(chosen):
+        raise deck.BenchError(f"a code is named twice: {chosen}")
+    return chosen
 
 
 def with_control(text, control, nodeset=None):
     """The composed deck with a control section, and an include of the nodeset ahead of it."""
     lines = ([f".include {nodeset}"] if nodeset else []) + [".control", "set num_threads=1", control.rstrip(), "quit", ".endc"]
-    if not text.endswith("\n.end\n"):
-        raise deck.BenchError("the composed stab deck does not end in .end")
     return text[: -len(".end\n")] + "\n".join(lines) + "\n.end\n"
 
 
-def injection(label):
-    """ngspice lines for T of one loop in both modes, written to stab_MODE_LABEL.txt."""
-    source, drv, out = LOOPS[label]
+def with_breaks(text, ported=None):
+    """The deck with its breaks: ports at the break named, wires at the others. Each side of a
+    ported break is two ports, in the order of measure.PORTS_PER_BREAK: one across it, from drv to
+    out, whose 1 Ohm holds the operating point as a wire would, and one from out to ground, whose
+    1 GOhm leaves it alone."""
+    if not text.endswith("\n.end\n"):
+        raise deck.BenchError("the composed stab deck does not end in .end")
+    lines, number = [], 1
+    for name, (drv, out, _) in BREAKS.items():
+        for side in "pn":
+            if name == ported:
+                lines.append(f"vp{name}a{side} {drv}{side} {out}{side} dc 0 ac 1 portnum {number} z0 1")
+                lines.append(f"vp{name}o{side} {out}{side} 0 dc 0 ac 1 portnum {number + 1} z0 1e9")
+                number += 2
+            else:
+                lines.append(f"vw{name}{side} {drv}{side} {out}{side} dc 0")
+    return text[: -len(".end\n")] + "\n".join(lines) + "\n.end\n"
+
+
+def admittances(state, ported, code):
+    return f"stab_{state}_{ported}_c{code}.txt"
+
+
+def sweeps(state, ported, chosen, vdd):
+    """ngspice lines that put each code on the code sources and write the sp sweep's admittances."""
+    ports = measure.PORTS_PER_BREAK
+    names = " ".join(f"y_{i}_{j}" for i in range(1, ports + 1) for j in range(1, ports + 1))
     lines = []
-    for mode, angle, polarity in MODES:
-        lines += [
-            f"alter @v{source}p[acmag] = 0.5",
-            f"alter @v{source}n[acmag] = 0.5",
-            f"alter @v{source}n[acphase] = {angle}",
-            "ac dec 20 10 1g",
-            "set voltage_plot = $curplot",
-            f"let tv = -(v({drv}p)+({polarity})*v({drv}n))/(v({out}p)+({polarity})*v({out}n))",
-            f"alter @v{source}p[acmag] = 0",
-            f"alter @v{source}n[acmag] = 0",
-            f"alter @v{source}n[acphase] = 0",
-            f"alter @i{source}p[acmag] = 1",
-            f"alter @i{source}n[acmag] = 1",
-            f"alter @i{source}n[acphase] = {angle}",
-            "ac dec 20 10 1g",
-            f"let iamp = i(v{source}p)+({polarity})*i(v{source}n)",
-            "let ti = iamp/(2-iamp)",
-            "let t = ({$voltage_plot}.tv*ti-1)/({$voltage_plot}.tv+ti+2)",
-            f"alter @i{source}p[acmag] = 0",
-            f"alter @i{source}n[acmag] = 0",
-            f"alter @i{source}n[acphase] = 0",
-            f"wrdata stab_{mode}_{label}.txt t",
-            "let tmag = abs(t)",
-            f"meas ac ugf_{mode}_{label}_hz when tmag=1 fall=last",
-        ]
+    for code in chosen:
+        for name, bit in (deck.bits(code, "fc") | deck.bits(code, "mc")).items():
+            lines.append(f"alter @v{name}[dc] = {vdd * bit:g}")
+        lines += [f"sp dec 20 {BREAKS[ported][2]} 1g", f"wrdata {admittances(state, ported, code)} {names}"]
     return "\n".join(lines)
 
 
+def operating_point(folder, state, text):
+    """Find the state's operating point, write it with wrnodev and return a nodeset file of it
+    without the nodes that follow the code."""
+    written = folder / f"stab_{state}.ic"
+    written.unlink(missing_ok=True)
+    deck.run(f"stab_{state}_op", with_control(text, FROM_REST[state] + f"op\nwrnodev {written.name}"))
+    if not written.is_file():
+        raise deck.BenchError(f"the operating point of {state} was not written to {written}")
+    nodes = [line.replace(".ic ", ".nodeset ", 1) for line in written.read_text().splitlines() if line.startswith(".ic ")]
+    kept = [line for line in nodes if not CODE_NODES.match(line)]
+    if not kept or len(kept) == len(nodes):
+        raise deck.BenchError(f"{written} holds no node voltages, or none of the code's nodes")
+    nodeset = folder / f"stab_{state}.ns"
+    nodeset.write_text("\n".join(kept) + "\n")
+    return nodeset
+
+
+def crossover_hz(frequency, gain):
+    """Where |T| last falls through 1, interpolated on log scales."""
+    magnitude = abs(gain)
+    falls = [k for k in range(len(gain) - 1) if magnitude[k] > 1 >= magnitude[k + 1]]
+    if not falls:
+        raise measure.MeasureError("the loop gain never falls through 1")
+    k = falls[-1]
+    share = (0 - math.log10(magnitude[k])) / math.log10(magnitude[k + 1] / magnitude[k])
+    return float(frequency[k] * (frequency[k + 1] / frequency[k]) ** share)
+
+
 def main():
-    folder = Path(deck.environment()["dir"])
-    printed = {}
-    for phase, labels in PHASES.items():
-        text = deck.compose("stab.cir", levels=deck.LEVELS[:-1], params={"phase": phase})
-        written = folder / f"stab_phase{phase}.ic"
-        written.unlink(missing_ok=True)
-        deck.run(f"stab_op{phase}", with_control(text, f"{FROM_REST[phase]}op\nwrnodev {written.name}"))
-        if not written.is_file():
-            raise deck.BenchError(f"the operating point of phase {phase} was not written to {written}")
-        nodeset = folder / f"stab_phase{phase}.ns"
-        nodes = [line.replace(".ic ", ".nodeset ", 1) for line in written.read_text().splitlines() if line.startswith(".ic ")]
-        if not nodes:
-            raise deck.BenchError(f"{written} holds no node voltages")
-        nodeset.write_text("\n".join(nodes) + "\n")
-        control = "\n".join(injection(label) for label in labels)
-        printed |= deck.run(f"stab_phase{phase}", with_control(text, control, nodeset.name))
+    chosen = codes()
+    settings = deck.environment()
+    folder = Path(settings["dir"])
+    vdd = float(settings["vdd"])
+    for state, (busy, phase, labels) in STATES.items():
+        params = {"busy": busy, "phase": phase} | deck.bits(chosen[0], "fc") | deck.bits(chosen[0], "mc")
+        text = deck.compose("stab.cir", levels=deck.LEVELS[:-1], params=params)
+        nodeset = operating_point(folder, state, with_breaks(text))
+        for ported in dict.fromkeys(LOOPS[label] for label in labels):
+            deck.run(f"stab_{state}_{ported}", with_control(with_breaks(text, ported), sweeps(state, ported, chosen, vdd), nodeset.name))
+
+    margins, crossovers = {}, {}
+    for state, (_, _, labels) in STATES.items():
+        for label in labels:
+            for code in chosen:
+                frequency, admittance = measure.read_port_admittance(folder / admittances(state, LOOPS[label], code), measure.PORTS_PER_BREAK)
+                for mode in MODES:
+                    gain = measure.port_loop_gain(admittance, 0, mode)
+                    margins[mode, label, state, code] = stab_post.loop_margin(frequency, gain)
+                    crossovers[mode, label, state, code] = crossover_hz(frequency, gain)
+    with open(folder / "stab_margins.txt", "w") as table:
+        table.write("mode loop state code margin_deg crossover_hz\n")
+        for key, value in margins.items():
+            table.write(" ".join(str(part) for part in key) + f" {value:.2f} {crossovers[key]:.6e}\n")
+
+    for mode in MODES:
+        print(f"pm_{mode}_deg = {measure.worst(value for key, value in margins.items() if key[0] == mode):.2f}")
     for label in LOOPS:
-        for mode, _, _ in MODES:
-            print(f"ugf_{mode}_{label}_hz = {deck.need(printed, f'ugf_{mode}_{label}_hz'):.6e}")
-    return stab_post.main()
+        for mode in MODES:
+            taken = {key: value for key, value in margins.items() if key[:2] == (mode, label)}
+            least = min(taken, key=taken.get)
+            print(f"pm_{mode}_{label}_deg = {taken[least]:.2f}")
+            print(f"ugf_{mode}_{label}_hz = {crossovers[least]:.6e}")
+            if len(chosen) > 1:
+                for code in chosen:
+                    print(f"pm_{mode}_{label}_c{code}_deg = {measure.worst(v for k, v in taken.items() if k[3] == code):.2f}")
+    return 0
 
 
 if __name__ == "__main__":

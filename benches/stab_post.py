@@ -19,15 +19,17 @@ MODES = ("dm", "cm")
 
 def margin(path):
     frequency, real, imaginary = measure.read_columns(path, 3)
-    gain = real + 1j * imaginary
+    return loop_margin(frequency, real + 1j * imaginary)
 
+
+def loop_margin(frequency, gain):
     # The master has no DC feedback while it integrates, so its |T| can cross 1 at a few tens of
     # Hz as well (at ff and 125 C the off reset switches leak). We take the worst margin over
     # every crossing where |T| falls through 1, each measured from the point just before it.
     magnitude = np.abs(gain)
     falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
     if len(falls) == 0:
-        raise measure.MeasureError(f"{path}: the loop gain never falls through 1")
+        raise measure.MeasureError("the loop gain never falls through 1")
     margins = [fold(measure.phase_margin_deg(frequency[index:], gain[index:])) for index in falls]
     return measure.worst(margins)
 

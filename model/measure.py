@@ -132,6 +132,84 @@ def phase_margin_deg(frequency, gain):
     return 180.0 + at_crossing - 360.0 * round(phase[0] / 360.0)
 
 
+# Each loop break is four ports of an sp analysis, in this order: across the break on the P side
+# (from the op-amp's output, drv, to its load, out), from the P side's load to ground, then the same
+# two on the N side. Port voltages are then v(drv) - v(out) and v(out).
+PORTS_PER_BREAK = 4
+_TO_PORTS = np.array([[1, -1, 0, 0], [0, 1, 0, 0], [0, 0, 1, -1], [0, 0, 0, 1]], dtype=float)
+MODES = {"dm": -1, "cm": 1}
+
+
+def read_port_admittance(path, ports):
+    """Frequencies and Y[f, i, j] of an sp analysis's wrdata file of y_1_1, y_1_2, ..., y_N_N."""
+    columns = read_columns(path, 3 * ports * ports)
+    frequency = columns[0]
+    if any(not np.array_equal(columns[3 * k], frequency) for k in range(ports * ports)):
+        raise MeasureError(f"{path}: the vectors do not share one frequency scale")
+    frequency, *_ = _clean(frequency, least=3)
+    values = np.array([columns[3 * k + 1] + 1j * columns[3 * k + 2] for k in range(ports * ports)])
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: a value is not a finite number")
+    return frequency, values.T.reshape(len(frequency), ports, ports)
+
+
+def port_loop_gain(admittance, loop, mode):
+    """Loop gain at one break from the port admittances of every break, the others closed by wires.
+
+    admittance is Y[f, i, j] of an sp analysis with PORTS_PER_BREAK ports at each break, so it holds
+    the whole linearised circuit with every loop open. The function closes the other breaks and
+    applies Tian's two injections at this one as the injection bench applies them: a series voltage
+    source on each side (0.5 and 0.5 at 180 degrees in dm, both 0.5 in cm), then a current into each
+    load with the break closed (1 and -1 in dm, 1 and 1 in cm). With Tv = -v(drv)/v(out) of the
+    first, Ti = I/(2 - I) where I is the current that the second sends back through the break, and
+    T = (Tv Ti - 1)/(Tv + Ti + 2), negative feedback has a phase near 0 at low frequency.
+    """
+    admittance = np.asarray(admittance, dtype=complex)
+    if admittance.ndim != 3 or admittance.shape[1] != admittance.shape[2] or admittance.shape[1] % PORTS_PER_BREAK:
+        raise MeasureError(f"port admittances of shape {admittance.shape} are not {PORTS_PER_BREAK} ports a break")
+    if not np.all(np.isfinite(admittance)):
+        raise MeasureError("a port admittance is not a finite number")
+    breaks = admittance.shape[1] // PORTS_PER_BREAK
+    if not 0 <= loop < breaks:
+        raise MeasureError(f"break {loop} is not among the {breaks} breaks")
+    if mode not in MODES:
+        raise MeasureError(f"mode {mode!r} is not dm or cm")
+    polarity = MODES[mode]
+    # node admittances in the order drv_p, out_p, drv_n, out_n of each break: Yn = M' Y M
+    to_ports = np.kron(np.eye(breaks), _TO_PORTS)
+    nodes = to_ports.T @ admittance @ to_ports
+    size = PORTS_PER_BREAK * breaks
+    sides = 2 * breaks
+    drv = np.arange(0, size, 2)
+    out = drv + 1
+    # Unknowns: the node voltages, then one current a side through each break, from out to drv.
+    # Rows: each node's current into the circuit equals what the break and the injection give it,
+    # then v(out) - v(drv) = the series source of each side.
+    system = np.zeros((len(nodes), size + sides, size + sides), dtype=complex)
+    system[:, :size, :size] = nodes
+    system[:, drv, size + np.arange(sides)] = -1
+    system[:, out, size + np.arange(sides)] = 1
+    system[:, size + np.arange(sides), out] = 1
+    system[:, size + np.arange(sides), drv] = -1
+    here = [2 * loop, 2 * loop + 1]
+
+    def solve(series, injected):
+        rhs = np.zeros(size + sides, dtype=complex)
+        rhs[out[here]] = injected
+        rhs[size + np.array(here)] = series
+        try:
+            return np.linalg.solve(system, np.broadcast_to(rhs, (len(nodes), size + sides))[..., None])[..., 0]
+        except np.linalg.LinAlgError:
+            raise MeasureError("the closed circuit's equations are singular") from None
+
+    first = solve([0.5, 0.5 * polarity], [0, 0])
+    voltage_ratio = -(first[:, drv[here[0]]] + polarity * first[:, drv[here[1]]]) / (first[:, out[here[0]]] + polarity * first[:, out[here[1]]])
+    second = solve([0, 0], [1, polarity])
+    returned = second[:, size + here[0]] + polarity * second[:, size + here[1]]
+    current_ratio = returned / (2 - returned)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
 def worst(values):
     """The smallest of several margins."""
     values = [float(value) for value in values]

@@ -147,6 +147,112 @@ def test_phase_margin_refuses_bad_input():
         measure.phase_margin_deg(frequency[:10], np.full(101, 10 + 0j))
 
 
+# Port admittances of loops of ideal fully differential amplifiers, each driving its break's drv
+# nodes through 1 MS from u = A x and loaded by 1 nS at its out nodes, with x the out nodes of the
+# break named in inputs. Closed by wires, each loop's gain is the product of -A round the ring.
+
+def amplifier_ports(differential, common, inputs):
+    count = len(inputs)
+    points = len(differential[0])
+    nodes = np.zeros((points, 4 * count, 4 * count), dtype=complex)
+    drive, load = 1e6, 1e-9
+    for b, source in enumerate(inputs):
+        dp, op, dn, on = 4 * b, 4 * b + 1, 4 * b + 2, 4 * b + 3
+        xp, xn = 4 * source + 1, 4 * source + 3
+        same, cross = (differential[b] + common[b]) / 2, (common[b] - differential[b]) / 2
+        nodes[:, dp, dp] = nodes[:, dn, dn] = drive
+        nodes[:, dp, xp] -= drive * same
+        nodes[:, dp, xn] -= drive * cross
+        nodes[:, dn, xp] -= drive * cross
+        nodes[:, dn, xn] -= drive * same
+        nodes[:, op, op] = nodes[:, on, on] = load
+    # ports: across each side (drv - out), then out to ground
+    to_ports = np.kron(np.eye(count), np.array([[1, -1, 0, 0], [0, 1, 0, 0], [0, 0, 1, -1], [0, 0, 0, 1]], dtype=float))
+    inverse = np.linalg.inv(to_ports)
+    return inverse.T @ nodes @ inverse
+
+
+def test_port_loop_gain_separates_differential_and_common_mode():
+    frequency = np.logspace(3, 9, 601)
+    crossover = 2 * np.pi * 10e6
+    dm = two_pole_loop(2 * np.pi * frequency, crossover, crossover / math.tan(math.radians(30)))
+    cm = two_pole_loop(2 * np.pi * frequency, crossover / 4, crossover / 4)
+    ports = amplifier_ports([-dm], [-cm], [0])
+    for mode, expected, margin in (("dm", dm, 60.0), ("cm", cm, 45.0)):
+        gain = measure.port_loop_gain(ports, 0, mode)
+        assert np.allclose(gain, expected, rtol=1e-6, atol=0)
+        assert measure.phase_margin_deg(frequency, gain) == pytest.approx(margin, abs=0.3)
+
+
+def test_port_loop_gain_takes_the_break_asked_for():
+    frequency = np.logspace(3, 9, 301)
+    first = two_pole_loop(2 * np.pi * frequency, 2 * np.pi * 10e6, 2 * np.pi * 10e6)
+    second = two_pole_loop(2 * np.pi * frequency, 2 * np.pi * 3e6, 2 * np.pi * 30e6)
+    ports = amplifier_ports([-first, -second], [-second, -first], [0, 1])
+    assert np.allclose(measure.port_loop_gain(ports, 0, "dm"), first, rtol=1e-6, atol=0)
+    assert np.allclose(measure.port_loop_gain(ports, 1, "dm"), second, rtol=1e-6, atol=0)
+    assert np.allclose(measure.port_loop_gain(ports, 0, "cm"), second, rtol=1e-6, atol=0)
+    assert np.allclose(measure.port_loop_gain(ports, 1, "cm"), first, rtol=1e-6, atol=0)
+
+
+def test_port_loop_gain_closes_the_other_breaks():
+    # a ring through both breaks: an inverting amplifier, then a follower
+    frequency = np.logspace(3, 9, 301)
+    loop = two_pole_loop(2 * np.pi * frequency, 2 * np.pi * 10e6, 2 * np.pi * 20e6)
+    follower = np.ones_like(loop)
+    ports = amplifier_ports([-loop, follower], [-loop / 3, follower], [1, 0])
+    for index in (0, 1):
+        assert np.allclose(measure.port_loop_gain(ports, index, "dm"), loop, rtol=1e-6, atol=0)
+        assert np.allclose(measure.port_loop_gain(ports, index, "cm"), loop / 3, rtol=1e-6, atol=0)
+
+
+def test_port_loop_gain_refuses_bad_input():
+    ports = amplifier_ports([np.full(5, -100.0 + 0j)], [np.full(5, -100.0 + 0j)], [0])
+    with pytest.raises(MeasureError):
+        measure.port_loop_gain(ports[:, :3, :3], 0, "dm")
+    with pytest.raises(MeasureError):
+        measure.port_loop_gain(ports, 1, "dm")
+    with pytest.raises(MeasureError):
+        measure.port_loop_gain(ports, 0, "diff")
+    broken = ports.copy()
+    broken[2, 0, 0] = np.nan
+    with pytest.raises(MeasureError):
+        measure.port_loop_gain(broken, 0, "dm")
+
+
+def write_admittance(path, frequency, admittance, shift=0.0):
+    ports = admittance.shape[1]
+    columns = []
+    for i in range(ports):
+        for j in range(ports):
+            columns += [frequency + (shift if i == j == ports - 1 else 0.0), admittance[:, i, j].real, admittance[:, i, j].imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_read_port_admittance_round_trip(tmp_path):
+    frequency = np.logspace(3, 6, 4)
+    admittance = np.arange(4, dtype=float).reshape(1, 2, 2) * (1 + 2j) + frequency[:, None, None]
+    write_admittance(tmp_path / "y.txt", frequency, admittance)
+    read_frequency, read = measure.read_port_admittance(tmp_path / "y.txt", 2)
+    assert np.allclose(read_frequency, frequency)
+    assert np.allclose(read, admittance)
+    assert read[0, 0, 1] == pytest.approx(frequency[0] + 1 + 2j)
+    assert read[0, 1, 0] == pytest.approx(frequency[0] + 2 + 4j)
+
+
+def test_read_port_admittance_refuses_bad_files(tmp_path):
+    frequency = np.logspace(3, 6, 4)
+    admittance = np.ones((4, 2, 2), dtype=complex)
+    write_admittance(tmp_path / "y.txt", frequency, admittance)
+    with pytest.raises(MeasureError):
+        measure.read_port_admittance(tmp_path / "y.txt", 3)
+    write_admittance(tmp_path / "shifted.txt", frequency, admittance, shift=1.0)
+    with pytest.raises(MeasureError):
+        measure.read_port_admittance(tmp_path / "shifted.txt", 2)
+    with pytest.raises(MeasureError):
+        measure.read_port_admittance(tmp_path / "missing.txt", 2)
+
+
 @pytest.mark.parametrize("values", [[61.0, 47.5], [47.5, 61.0]])
 def test_worst_margin_in_both_orders(values):
     assert measure.worst(values) == 47.5

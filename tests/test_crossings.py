@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import crossings  # noqa: E402
+
+
+def test_every_crossing_once():
+    found = crossings.crossings()
+    assert len(found) == 20
+    assert len(set(found.values())) == 20
+    assert found["ss_rc_high_1v98_125c"] == ("ss", "high", 1.98, 125)
+    assert found["ff_rc_low_1v62_m40c"] == ("ff", "low", 1.62, -40)
+    assert found["tt_1v98_m40c"] == ("tt", None, 1.98, -40)
+
+
+def table(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    folder = tmp_path / "x" / "spec" / "stab_codes" / "x"
+    folder.mkdir(parents=True)
+    (folder / "stab_margins.txt").write_text(text)
+
+
+def test_margins_read_back(tmp_path, monkeypatch):
+    table(tmp_path, monkeypatch, "mode loop state code margin_deg crossover_hz\ndm filter2 idle 0 61.58 4.353e+07\ncm reset reset 63 69.97 2.9e+06\n")
+    found = crossings.margins("x")
+    assert found[("dm", "filter2", "idle", 0)] == (61.58, 4.353e7)
+    assert found[("cm", "reset", "reset", 63)] == (69.97, 2.9e6)
+
+
+@pytest.mark.parametrize("text", ["", "mode loop state code margin_deg\n", "mode loop state code margin_deg crossover_hz\ndm filter2 idle 0 61.58\n",
+                                  "mode loop state code margin_deg crossover_hz\n"])
+def test_margins_refuse_garbled_tables(tmp_path, monkeypatch, text):
+    table(tmp_path, monkeypatch, text)
+    with pytest.raises(SystemExit):
+        crossings.margins("x")
+
+
+def test_margins_refuse_a_missing_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    with pytest.raises(SystemExit):
+        crossings.margins("x")
