@@ -85,7 +85,7 @@ model: setup rtl layout
 # the stab_codes bench at all 20 crossings of process, passives, supply and temperature, too long
 # for CI, into doc/records/stab_crossings.rst
 crossings: setup rtl layout
-	$(PYTHON) tools/crossings.py -j 4
+	$(PYTHON) tools/crossings.py -j 8
 
 clean:
 	rm -rf $(BUILD)

@@ -446,3 +446,8 @@ table.
      - Integrator 1's CMFB holds the virtual grounds; quads of eight segments (design note on THD
        on mismatch samples).
      - Own rows thd_mismatch and thd_input_cm_mismatch.
+   * - V13
+     - Integrator 2's differential margin was 53.27 deg at ss, R and C high, 125 C, 1.98 V, code 0.
+     - medium
+     - Met since V12's quads (design note on integrator 2's margin).
+     - Own rows pm_differential_codes, pm_differential_slow_hot; make crossings.

@@ -43,3 +43,13 @@ def test_margins_refuse_a_missing_table(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "OUT", tmp_path)
     with pytest.raises(SystemExit):
         crossings.margins("x")
+
+
+def test_configuration_has_the_crossings_and_no_own_rows(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    text = crossings.configuration(crossings.crossings()).read_text()
+    assert text.startswith('include = "signoff/pontune.limits.toml"\n')
+    assert text.count("[[corner]]") == 20
+    assert "[[spec]]" not in text and "[[fault]]" not in text
+    assert 'name = "stab_codes"' in text
+    assert 'name = "ss_rc_low_1v62_125c"\nprocess = "ss"\nvdd = 1.62\ntemp = 125\nres = "low"\ncap = "low"' in text

@@ -5,14 +5,15 @@ temperature, too long for CI, recorded in doc/records/stab_crossings.rst with th
 The crossings are typical transistors with nominal passives, slow and fast transistors with R and C
 both high and both low (the kit ties them), at 1.62 and 1.98 V and at -40 and 125 C: 20 in all.
 Each runs through signoff sim from a configuration written under build/crossings, which is
-signoff/pontune.toml with the crossings added as corners, four at a time and one ngspice thread
-each.
+signoff/pontune.toml with the crossings added as corners and its own rows and faults left out,
+several at a time and one ngspice thread each.
 
-usage: tools/crossings.py [-j 4]
+usage: tools/crossings.py [-j 8]
 """
 
 import argparse
 import datetime
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -51,6 +52,10 @@ def configuration(found):
     if not text.startswith("include = "):
         sys.exit(f"{CONFIG} does not start with its include")
     first, rest = text.split("\n", 1)
+    # The own rows and faults stay out: signoff sim runs a row's at values at any corner asked for,
+    # which would run stab_codes three times at each crossing.
+    blocks = re.split(r"(?m)^(?=\[)", rest)
+    rest = "".join(block for block in blocks if not block.startswith(("[[spec]]", "[[fault]]")))
     OUT.mkdir(parents=True, exist_ok=True)
     path = OUT / "crossings.toml"
     path.write_text(first + '\nname = "pontune"\n\n' + "\n".join(corners) + "\n" + rest)
@@ -96,7 +101,7 @@ def where(key):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("-j", type=int, default=4)
+    parser.add_argument("-j", type=int, default=8)
     jobs = parser.parse_args().j
     name = run_name()
     found = crossings()

@@ -120,6 +120,15 @@ with both outputs at VDD and the input pair cut off. A detector on the op-amp in
 its bias low for a moment, its sleep clamps take the outputs down, and it wakes as from sleep.
 The master_start bench starts the master from that state.
 
+Each op-amp loop's phase margin is taken on the whole core (benches/stab.py): Tian's loop gain at
+the break between the op-amp's outputs and their loads, from the port admittances of an sp
+analysis, with the other breaks closed. The filter's loops are taken in normal operation (BUSY
+low) and during a calibration, the master's in both its phases; the stab bench runs code 36, and
+stab_codes codes 0, 32, 36 and 63. The PTAT bias raises the op-amps' crossover when hot, so the
+margins are least at 125 C, and least of all in integrator 2's differential loop at code 0.
+`make crossings` runs stab_codes at all 20 crossings of process, passives, supply and temperature
+(doc/records/stab_crossings.rst).
+
 The comparator draws current only while its strobe is high. For the first 130 ns it stores the
 offset of its preamplifier on 2 pF plates that sit on the Vb taps, then the plates move to the
 master output and the latch fires 45 ns later. The decision is valid 155 to 245 ns after the
@@ -194,6 +203,7 @@ is signed off. A run that ends SIGNOFF OPEN has every failure on the list in sig
 | `make flow` | the calibration logic through the stock OpenROAD flow, to a routed layout under build/flow |
 | `make tables-logic` | the logic bench's comparator tables, from the model's parameters at each corner |
 | `make model` | the model bench at each corner, its fitted parameters into model/params, the THD sweeps and the 200-instance trim yield into doc/model, then the logic bench's tables |
+| `make crossings` | the stab_codes bench at all 20 crossings of process, passives, supply and temperature, into doc/records/stab_crossings.rst |
 
 ## Pins
 
