@@ -53,3 +53,10 @@ def test_configuration_has_the_crossings_and_no_own_rows(tmp_path, monkeypatch):
     assert "[[spec]]" not in text and "[[fault]]" not in text
     assert 'name = "stab_codes"' in text
     assert 'name = "ss_rc_low_1v62_125c"\nprocess = "ss"\nvdd = 1.62\ntemp = 125\nres = "low"\ncap = "low"' in text
+
+
+def test_configuration_gives_stab_codes_time(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    text = crossings.configuration(crossings.crossings()).read_text()
+    block = text[text.index("name = \"stab_codes\""):]
+    assert block[: block.index("[[")].count(f"minutes = {crossings.MINUTES}") == 1

@@ -27,6 +27,7 @@ PROCESSES = [("tt", None), ("ss", "high"), ("ss", "low"), ("ff", "high"), ("ff",
 SUPPLIES = [1.62, 1.98]
 TEMPERATURES = [-40, 125]
 LIMITS = {"dm": 55.0, "cm": 50.0}
+MINUTES = 90
 
 
 def crossings():
@@ -55,7 +56,18 @@ def configuration(found):
     # The own rows and faults stay out: signoff sim runs a row's at values at any corner asked for,
     # which would run stab_codes three times at each crossing.
     blocks = re.split(r"(?m)^(?=\[)", rest)
-    rest = "".join(block for block in blocks if not block.startswith(("[[spec]]", "[[fault]]")))
+    kept = []
+    for block in blocks:
+        if block.startswith(("[[spec]]", "[[fault]]")):
+            continue
+        if block.startswith("[[bench]]") and 'name = "stab_codes"' in block:
+            # With fast transistors at -40 C the selectors' inner nodes, which the bench's nodeset
+            # leaves out, send each code's operating point into gmin stepping: 85 and 107 s at ff, R and C low, 1.98 V.
+            block, found = re.subn(r"(?m)^minutes = \d+$", f"minutes = {MINUTES}", block)
+            if found != 1:
+                sys.exit(f"{CONFIG}: the stab_codes bench has no minutes to raise")
+        kept.append(block)
+    rest = "".join(kept)
     OUT.mkdir(parents=True, exist_ok=True)
     path = OUT / "crossings.toml"
     path.write_text(first + '\nname = "pontune"\n\n' + "\n".join(corners) + "\n" + rest)
