@@ -14,6 +14,7 @@ usage: tools/crossings.py [-j 8]
 import argparse
 import datetime
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -94,6 +95,8 @@ def margins(name):
 
 
 def run(config, name):
+    # a folder left by an earlier run must not stand in for this one
+    shutil.rmtree(OUT / name, ignore_errors=True)
     done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "stab_codes", "--corner", name, "--samples", "0",
                            "-j", "1", "--out", str(OUT / name)], cwd=ROOT, capture_output=True, text=True)
     return name, done

@@ -129,9 +129,12 @@ the break between the op-amp's outputs and their loads, from the port admittance
 analysis, with the other breaks closed. The filter's loops are taken in normal operation (BUSY
 low) and during a calibration, the master's in both its phases; the stab bench runs code 36, and
 stab_codes codes 0, 32, 36 and 63. The PTAT bias raises the op-amps' crossover when hot, so the
-margins are least at 125 C, and least of all in integrator 2's differential loop at code 0.
+differential margins are least at 125 C, and least of all in integrator 2's loop at code 0.
 `make crossings` runs stab_codes at all 20 crossings of process, passives, supply and temperature
-(doc/records/stab_crossings.rst).
+(doc/records/stab_crossings.rst). On commit 0d85f8c the least differential margin was 61.58 deg
+(integrator 2, ss, R and C high, 1.98 V, 125 C, code 0) and the least common-mode margin 60.74 deg
+(the master's reset loop, ff, R and C low, 1.62 V, -40 C), both on the schematic with integrator 1
+extracted.
 
 The comparator draws current only while its strobe is high. For the first 130 ns it stores the
 offset of its preamplifier on 2 pF plates that sit on the Vb taps, then the plates move to the

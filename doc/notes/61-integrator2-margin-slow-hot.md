@@ -6,10 +6,11 @@
 stab bench ran code 36 at tt, slow_cold and fast_hot only, and the crossings of the design review
 left out the slow transistors at 125 C, so no run had seen it.
 
-**Cause.** The PTAT bias raises the loop's crossover by about half from -40 C to 125 C, towards the
-op-amp's higher poles, and the slow transistors with high passives lose the most phase there. A
-lower code gives the virtual ground less quad conductance and raises the crossover further:
-44.7 MHz at code 0 in the failing case.
+**Cause.** The PTAT bias raises the loop's crossover by about half from -40 C to 125 C (28.1 to
+43.5 MHz at ss, R and C high, 1.98 V, code 0, on commit 0d85f8c), towards the op-amp's higher poles,
+and the slow transistors with high passives lose the most phase there. A lower code gives the
+virtual ground less quad conductance and raises the crossover further: 44.7 MHz at code 0 in the
+failing case.
 
 **Fix.** The circuit already met it when the case was run again: the quads of eight 3.675 um
 segments, put in for THD on mismatch samples, cut the loop's excess phase. At code 0 in the failing
@@ -26,7 +27,9 @@ What stays is the coverage that missed it:
 - The stab_codes bench runs it at codes 36, 0, 32 and 63, held by own rows at fast_hot and at ss, R
   and C high, 125 C, both supplies.
 - make crossings runs stab_codes at all 20 crossings of process, passives, supply and temperature
-  (doc/records/stab_crossings.rst).
+  (doc/records/stab_crossings.rst). On commit 0d85f8c no loop missed at any crossing: the least
+  differential margin is this case's 61.58 deg, and the least common-mode margin 60.74 deg, the
+  master's reset loop at ff, R and C low, 1.62 V, -40 C.
 
 To make the code sweep affordable, each break is four ports of an sp analysis, and the loop gain
 comes from the port admittances (measure.port_loop_gain); one operating point serves a loop where
