@@ -12,7 +12,6 @@ usage: tools/crossings.py [-j 8]
 """
 
 import argparse
-import datetime
 import re
 import shutil
 import subprocess
@@ -21,6 +20,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from model_records import run_name  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "pontune.toml"
 OUT = ROOT / "build" / "crossings"
 RECORD = ROOT / "doc" / "records" / "stab_crossings.rst"
@@ -102,13 +105,6 @@ def run(config, name):
     return name, done
 
 
-def run_name():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"``make crossings`` on commit {commit}{' with uncommitted changes' if dirty else ''}, {when}"
-
-
 def where(key):
     mode, loop, state, code = key
     return f"{loop} ({state}, code {code})"
@@ -118,7 +114,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("-j", type=int, default=8)
     jobs = parser.parse_args().j
-    name = run_name()
+    name = run_name("``make crossings``")
     found = crossings()
     config = configuration(found)
     with ThreadPoolExecutor(jobs) as pool:

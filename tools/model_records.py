@@ -36,11 +36,12 @@ SEED = 2026
 LOW_KHZ, HIGH_KHZ = 194.0, 206.0
 
 
-def run_name():
+def run_name(target="`make model`"):
+    """The target named, the commit it ran on and the time, for the records it writes."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"`make model` on commit {commit}{' with uncommitted changes' if dirty else ''}, {when}"
+    return f"{target} on commit {commit}{' with uncommitted changes' if dirty else ''}, {when}"
 
 
 def figures(log):
