@@ -450,4 +450,4 @@ table.
      - Integrator 2's differential margin was 53.27 deg at ss, R and C high, 125 C, 1.98 V, code 0.
      - medium
      - Met since V12's quads (design note on integrator 2's margin).
-     - Own rows pm_differential_codes, pm_differential_slow_hot; make crossings.
+     - Own rows pm_differential_slow_hot, pm_common_slow_hot; make crossings.
