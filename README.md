@@ -26,7 +26,7 @@ SystemVerilog, and the code it finds sets the control voltage VC1 of every quad 
 ## Results
 
 <!-- results table: written by tools/tables.py from the last whole signoff run -->
-From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 16:05 UTC on commit 0d85f8c, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 18:05 UTC on commit bbe33b6, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
@@ -63,16 +63,14 @@ From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 16:05 UT
 | noise_third | at most 150 |  | uVrms |  |  |  | not measured (pending) |
 | mode_settle | at most 20 |  | us |  |  |  | not measured (pending) |
 | idd_modes | at most 700 |  | uA |  |  |  | not measured (pending) |
+| pm_differential_slow_hot | at least 55 | 61.58 | deg | slow_cold temp=125 vdd=1.98 | 61.58 | 62.11 | met on the schematic |
+| pm_common_slow_hot | at least 50 | 69.46 | deg | slow_cold temp=125 vdd=1.62 | 69.46 | 69.66 | met on the schematic |
 | string_headroom_hot | at least 0 | 14.537 | mV | slow_cold temp=125 | 14.537 | 14.537 | met on the schematic |
 | thd_drive | at least 396, at most 404 | 400.71 | mVpp | slow_cold | 400.12 | 400.71 | met on the schematic |
 | recal_repeat | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | thd_input_cm | at most -54 | -63.67 | dB | slow_cold input_cm_offset=0.05 | -65.06 | -63.67 | met on the schematic |
 | thd_mismatch | at most -54 | -58.26 | dB | slow_cold sample 2 | -66.44 | -58.26 | met on the schematic |
 | thd_input_cm_mismatch | at most -54 | -56.36 | dB | slow_cold input_cm_offset=-0.05 sample 2 | -69.13 | -56.36 | met on the schematic |
-| pm_differential_codes | at least 55 | 69.03 | deg | fast_hot | 69.03 | 69.03 | met on the schematic |
-| pm_common_codes | at least 50 | 61.35 | deg | fast_hot | 61.35 | 61.35 | met on the schematic |
-| pm_differential_slow_hot | at least 55 | 61.58 | deg | slow_cold temp=125 vdd=1.98 | 61.58 | 62.11 | met on the schematic |
-| pm_common_slow_hot | at least 50 | 69.46 | deg | slow_cold temp=125 vdd=1.62 | 69.46 | 69.66 | met on the schematic |
 | trim_threshold | at least 201, at most 203 | 201.78 | kHz | tt | 201.78 | 201.96 | met on the schematic |
 | idd_busy | no limit | 4332.2 | uA | tt | 3252.7 | 5651.5 | measured on the schematic (stretch) |
 | code_settle_full_scale | no limit | 9.512 | us | tt | 8.512 | 10.932 | measured on the schematic (stretch) |
@@ -82,7 +80,7 @@ From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 16:05 UT
 | supply_shift | at least -0.5, at most 0.5 | -0.2125 | % | fast_hot | -0.2125 | 0.1007 | met on the schematic |
 | master_start | at most 3 | 1.7008 | us | fast_hot | 1.4025 | 1.7008 | met on the schematic |
 
-From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-26 16:05 UTC on commit 0d85f8c, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-26 17:34 UTC on commit bbe33b6, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|

@@ -25,8 +25,8 @@ What stays is the coverage that missed it:
   calibration, and the master in both phases. Its common-mode margins are 0.3 to 0.6 deg less with
   BUSY low; the differential ones are the same to 0.01 deg.
 - The stab_codes bench runs it at codes 36, 0, 32 and 63, held by own rows at ss, R and C high,
-  125 C, both supplies. Rows at fast_hot too (69.03 and 61.35 deg) put CI over its 30 minutes on a
-  slow day (31.8 min for commit af6d74e), so fast_hot's codes are left to make crossings.
+  125 C, both supplies. With rows at fast_hot too (69.03 and 61.35 deg), the fresh-clone CI of
+  commit af6d74e took 31.8 min against its 30, so fast_hot's codes are left to make crossings.
 - make crossings runs stab_codes at all 20 crossings of process, passives, supply and temperature
   (doc/records/stab_crossings.rst). On commit 0d85f8c no loop missed at any crossing: the least
   differential margin is this case's 61.58 deg, and the least common-mode margin 60.74 deg, the
