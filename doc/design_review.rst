@@ -420,7 +420,7 @@ table.
      - The model's THD was 11 dB low at 100 mVpp: it had only a cubic term, while the transistors'
        THD grows about 6.6 dB per doubling.
      - medium
-     - The quads' law G v (1 + a2 |v| + a3 v^2), fitted on the quad input sweep (design note on
+     - The quads' law ``G v (1 + a2 |v| + a3 v^2)``, fitted on the quad input sweep (design note on
        the quad law).
      - THD at 100, 400 and 1000 mVpp in doc/model/records.rst.
    * - V10
@@ -451,3 +451,9 @@ table.
      - medium
      - Met since V12's quads (design note on integrator 2's margin).
      - Own rows pm_differential_slow_hot, pm_common_slow_hot; make crossings.
+   * - V14
+     - The datasheet said a RECAL leaves the signal undisturbed, and never defined the corner.
+     - medium
+     - Output invalid while BUSY is high and microseconds after; corner is the −3 dB point against
+       the 1 kHz gain.
+     - Documents only.

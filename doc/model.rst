@@ -20,7 +20,7 @@ Quads. Each quad passes G = (W/L) uCox (VC1 - VC2) between its input and output,
 W/L = 20.3/29.4 for Gin, Gfb, G2 and the master, and 28.7/29.4 for GQ. Each of its terminals
 sees r G, with r = (g1 + g2)/G = 1 + 2 Vov/dV, so a quad is the two-port
 i_in = G (r v_in - v_out), i_out = G (r v_out - v_in). The differential current into a virtual
-ground follows
+ground follows::
 
     i = G v (1 + a2 |v| + a3 v^2)
 
@@ -28,7 +28,7 @@ with a2 and a3 kept as square and cubic in the parameters. The a2 term is not an
 gate's drive from whichever terminal is the source, and the source changes sides as v changes
 sign; a device drawn as a chain of eight short segments has about a quarter of the term that two
 long halves gave. The block run sweeps six quads on taps 0 to 63 with their outputs at VCM, and the odd
-part of the current over v, from 40 to 300 mV, is fitted as a quadratic in |v|: at tt,
+part of the current over v, from 40 to 300 mV, is fitted as a quadratic in ``|v|``: at tt,
 a2 = -0.012/V and a3 = -0.111/V^2 (``make model`` on commit 0164c8c), and the fit's G agrees with the quad's small-signal G of an
 ac run within 0.04%. uCox is fitted as u0 (1 + s dV), r as a + b/dV, and a2 and a3 are the
 means over codes 32, 40 and 48, the codes in use at the three corners. Each terminal also
@@ -181,7 +181,7 @@ code_difference is 0 at all three. Its corner at the code found lies 0.30 to 0.3
 transistors'. That error is in the filter's corner, not in the search. The transistors see
 integrator 1 extracted and the model does not: at tt the schematic gave 201.10 kHz at code 37
 against 201.65 kHz extracted (model bench through ``signoff sim --schematic``, before the quads'
-|v| term and their segments). The model also takes integrator 2's op-amp load for both
+``|v|`` term and their segments). The model also takes integrator 2's op-amp load for both
 integrators, and it holds the quads' common mode on VCM, where integrator 1's CMFB now holds its
 virtual grounds 5.0, 9.5 and -0.1 mV off VCM at tt, slow_cold and fast_hot in the extracted layout
 (note 58 in the design notes). No run has yet separated these. The parameters in model/params come

@@ -147,14 +147,14 @@ def summary(name, benches, thd_rows, yield_rows, whole):
                      f"{printed['model_corner_khz']:<15.3f}  {printed['transistor_corner_khz']:<16.3f}  {printed['trim_error_pct']:<14.3f}")
     lines += ["=========  ==========  ===========  ===============  ================  ==============", "",
               "THD against output amplitude", "----------------------------", "",
-              "The model drives a 20 kHz tone through the biquad with the quads' |v| and v^2 law and ideal integrators, "
+              "The model drives a 20 kHz tone through the biquad with the quads' ``|v|`` and ``v^2`` law and ideal integrators, "
               "at each corner's trimmed code. The transistor rows are the thd bench (schematic, integrator 1 "
               "extracted) at tt. All figures are in doc/model/thd_sweep.csv.", "",
-              "=========  ==========  ============  ========", "source     corner      output mVpp   THD dB",
-              "=========  ==========  ============  ========"]
+              "==========  ==========  ============  ========", "source      corner      output mVpp   THD dB",
+              "==========  ==========  ============  ========"]
     for source, corner, output, thd in thd_rows:
-        lines.append(f"{source:<9}  {corner:<10}  {output:<12.1f}  {thd:<8.2f}")
-    lines += ["=========  ==========  ============  ========", "",
+        lines.append(f"{source:<10}  {corner:<10}  {output:<12.1f}  {thd:<8.2f}")
+    lines += ["==========  ==========  ============  ========", "",
               "Trim yield", "----------", "",
               f"{INSTANCES} instances a corner, seed {SEED}, drawn from the kit's mismatch figures (quad VT, "
               "MIM capacitor ratio, the tap string's resistors and the mirrors that feed it I_S) and the "

@@ -1,7 +1,7 @@
 # pontune
 
 pontune is a self-tuned, fully differential second-order Butterworth low-pass filter for SKY130,
-with its corner at 200 kHz. It sits between the inductor-current sense of a buck converter and
+with its −3 dB corner at 200 kHz. It sits between the inductor-current sense of a buck converter and
 the telemetry ADC. The resistors are Czarnul cross-coupled quads of nfet_01v8_lvt in a
 two-integrator Tow-Thomas biquad with MIM capacitors. A master integrator, a replica of
 integrator 2, is timed against the 1 MHz clock by a 6-bit successive-approximation search in
