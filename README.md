@@ -26,7 +26,7 @@ SystemVerilog, and the code it finds sets the control voltage VC1 of every quad 
 ## Results
 
 <!-- results table: written by tools/tables.py from the last whole signoff run -->
-From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 18:05 UTC on commit bbe33b6, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 20:02 UTC on commit 0383c47, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 18:05 UT
 | supply_shift | at least -0.5, at most 0.5 | -0.2125 | % | fast_hot | -0.2125 | 0.1007 | met on the schematic |
 | master_start | at most 3 | 1.7008 | us | fast_hot | 1.4025 | 1.7008 | met on the schematic |
 
-From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-26 17:34 UTC on commit bbe33b6, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-26 19:28 UTC on commit 0383c47, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
