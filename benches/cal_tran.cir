@@ -53,6 +53,9 @@ cloadn OUTN 0 2p
 
 .control
 set num_threads=1
+* KLU as the linear solver: the same time points and figures as the default solver, in a quarter
+* less time on the whole core (design note on the run's length with KLU)
+option klu
 * Most time points fall in the bursts after each switching edge. A relative tolerance of 1e-3 takes
 * a third of them away and moves each trial's Vo - Vb by under 10 uV; the 20 ns step limit must stay,
 * since a 100 ns limit moved the trials by up to 1% of Vb. At 1e-3 a step can also jump the

@@ -26,6 +26,9 @@ cloadn OUTN 0 2p
 
 .control
 set num_threads=1
+* KLU as the linear solver: the same time points and figures as the default solver, in a quarter
+* less time on the whole core (design note on the run's length with KLU)
+option klu
 save v(xdut.xcore.vc1f) v(xdut.xcore.vb) v(CODE_IN0) v(CODE0)
 run
 wrdata codestep_tran.txt v(xdut.xcore.vc1f)-v(xdut.xcore.vb)

@@ -128,6 +128,9 @@ bmcode MCODE 0 V = 32*(v(MC5) > 0.5*vdd) + 16*(v(MC4) > 0.5*vdd) + 8*(v(MC3) > 0
 
 .control
 set num_threads=1
+* KLU as the linear solver: the same trials as the default solver, 6% faster here and a quarter
+* faster in the cal bench's transient (design note on the run's length with KLU)
+option klu
 * the cal bench's tolerance, whose trial margins stay within 10 uV of reltol 1e-4; as there, a
 * decision against a margin of over 1% sends the deck to the sign-off's 1e-4
 option reltol=1e-3

@@ -68,6 +68,9 @@ bdv DV 0 V = v(VC1M) - v(VB)
 
 .control
 set num_threads=1
+* KLU as the linear solver: the same time points and figures as the default solver, in a quarter
+* less time on the whole core (design note on the run's length with KLU)
+option klu
 option reltol=1e-3
 save v(DV)
 run

@@ -31,6 +31,9 @@ cloadn OUTN 0 2p
 
 .control
 set num_threads=1
+* KLU as the linear solver: the same time points and figures as the default solver, in a quarter
+* less time on the whole core (design note on the run's length with KLU)
+option klu
 save v(VCM) v(xdut.vb) v(xdut.stop) v(xdut.vc1f) v(OUTP) v(OUTN) v(OUT1P) v(OUT1N) i(vsup) i(v.xdut.vprobe_is) i(v.xdut.vprobe_ibf1) i(v.xdut.vprobe_ibf2) i(v.xdut.vprobe_ibf3) i(v.xdut.vprobe_ibf4)
 run
 wrdata startup_tran.txt v(VCM) v(xdut.vb) v(xdut.vc1f)-v(xdut.vb) (v(OUTP)+v(OUTN))/2 (v(OUT1P)+v(OUT1N))/2 i(vsup)*(-1) i(v.xdut.vprobe_is) i(v.xdut.vprobe_ibf1) i(v.xdut.vprobe_ibf2) i(v.xdut.vprobe_ibf3) i(v.xdut.vprobe_ibf4)
