@@ -26,7 +26,7 @@ SystemVerilog, and the code it finds sets the control voltage VC1 of every quad 
 ## Results
 
 <!-- results table: written by tools/tables.py from the last whole signoff run -->
-From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 20:02 UTC on commit 0383c47, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 20:54 UTC on commit e878771, verdict SIGNOFF OPEN. Every analog figure comes from the schematic netlists but for integrator 1, which is simulated from its extracted layout. model_agreement sets the Python model's trimmed corner against those transistors'; the logic rows come from the RTL in Icarus, and the flow rows from pontune_cal routed by the stock OpenROAD flow. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 20:02 UT
 | noise_stretch | at most 100 | 123.38 | uVrms | fast_hot temp=125 | 106.89 | 123.38 | missed on the schematic (stretch) |
 | pm_differential | at least 55 | 69.58 | deg | fast_hot | 69.58 | 92.78 | met on the schematic |
 | pm_common | at least 50 | 61.47 | deg | fast_hot | 61.47 | 69.5 | met on the schematic |
-| startup | at most 10 | 6.161 | us | slow_cold | 0 | 6.161 | met on the schematic |
+| startup | at most 10 | 6.162 | us | slow_cold | 0 | 6.162 | met on the schematic |
 | idd | at most 700 | 611.81 | uA | tt | 611.81 | 611.81 | met on the schematic |
 | model_agreement | at most 2 | 0.355 | % | slow_cold | 0.304 | 0.355 | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -72,7 +72,7 @@ From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 20:02 UT
 | thd_mismatch | at most -54 | -58.26 | dB | slow_cold sample 2 | -66.44 | -58.26 | met on the schematic |
 | thd_input_cm_mismatch | at most -54 | -56.36 | dB | slow_cold input_cm_offset=-0.05 sample 2 | -69.13 | -56.36 | met on the schematic |
 | trim_threshold | at least 201, at most 203 | 201.78 | kHz | tt | 201.78 | 201.96 | met on the schematic |
-| idd_busy | no limit | 4332.2 | uA | tt | 3252.7 | 5651.5 | measured on the schematic (stretch) |
+| idd_busy | no limit | 4332.2 | uA | tt | 3252.6 | 5651.5 | measured on the schematic (stretch) |
 | code_settle_full_scale | no limit | 9.512 | us | tt | 8.512 | 10.932 | measured on the schematic (stretch) |
 | code_settle_one_code | no limit | 2.292 | us | tt | 2.072 | 2.592 | measured on the schematic (stretch) |
 | code_delay | no limit | 2.4 | ns | tt | 2.4 | 2.4 | measured on the schematic (stretch) |
@@ -80,7 +80,7 @@ From the whole `signoff run signoff/pontune.toml` that ended 2026-12-26 20:02 UT
 | supply_shift | at least -0.5, at most 0.5 | -0.2125 | % | fast_hot | -0.2125 | 0.1007 | met on the schematic |
 | master_start | at most 3 | 1.7008 | us | fast_hot | 1.4025 | 1.7008 | met on the schematic |
 
-From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-26 19:28 UTC on commit 0383c47, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
+From the whole `signoff run signoff/integrator1.toml` that ended 2026-12-26 20:31 UTC on commit e878771, verdict SIGNOFF PASS. Integrator 1 is simulated from its extracted layout, with sources and passive loads standing for its neighbours. A row marked pending is open, with its reason and best figure in signoff/pending.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|

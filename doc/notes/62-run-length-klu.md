@@ -30,3 +30,11 @@ Through `signoff sim` at tt, the cal, thd, codestep and model benches printed ev
 0383c47's CI run. The start-up bench printed 2.590 us against 2.597 us for its row, and I_S settled
 in 0.340 us against 0.297 us. Those differences are within the bench's 50 ns step limit, and come
 from the time points being placed differently.
+
+**After.** The fresh-clone CI of commit e878771 passed in 1428 s (23.8 min): 1086 s of spec and
+297 s of faults, against 2101 s for 0383c47. Its spec runs added up to 8,551 s. The calibration runs
+took 4,149 s against 6,455 s, and the THD runs 1,993 s against 2,883 s. The stab and stab_codes
+benches, which do not use KLU, were also 17 to 18% faster, so about that much of the gain came from a
+faster host. The run's figures match 0383c47's except three. Start-up moved from 2.597 to 2.59 us
+(tt) and from 6.161 to 6.162 us (slow_cold), and idd_busy at slow_cold from 3252.66 to 3252.59 uA,
+an average over the transient's time points.
